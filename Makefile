@@ -1,0 +1,51 @@
+# MOLT thermal sensor
+
+ROOT := $(CURDIR)
+CORNER ?= tt
+VDD ?=
+T ?=
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := sensor gain loop startup
+
+include mk/cosim.mk
+
+.PHONY: all bench mc test logic layout extract model datasheet clean
+
+all: cosim
+
+# benches at one operating point
+bench: cosim
+	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
+	status=0; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench $$point"; \
+	  signoff sim signoff/molt.toml $$bench $$point || status=1; \
+	done; \
+	exit $$status
+
+# fixed-seed mismatch samples of the sensor bench
+mc: cosim
+	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
+	echo "== sensor, 20 mismatch samples, $$point"; \
+	signoff sim signoff/molt.toml sensor $$point --samples 20
+
+logic:
+	$(PYTHON) tests/logic/run_logic.py
+
+# own tests, then sign-off of every configuration
+test: cosim
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON) tests/logic/run_logic.py
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+layout extract model datasheet:
+	@echo "error: make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+MOLT loop bench: PTAT loop gain by Tian's injection
+
+.include sg13g2_stdcell.spice
+.param calmode=0
+
+* supply and controls
+vs vdd 0 {vdd}
+vcal cal 0 {calmode*vdd}
+vcalb calb 0 {(1-calmode)*vdd}
+veq eq 0 0
+veqb eqb 0 {vdd}
+vt6 t6 0 {vdd}
+vtb6 tb6 0 0
+vt0 t0 0 0
+vtb0 tb0 0 {vdd}
+bt tk 0 v=temper
+
+* loop, wired as in molt.sp with a probe at each driver of pgate
+xcore vdd 0 pgate va vb ibias molt_core
+xamp vdd 0 inp inn pamp ibias cal calb eq eqb t0 t0 t0 t0 t0 t0 t6 tb0 tb0 tb0 tb0 tb0 tb0 tb6 cmp molt_amp
+xswitch vdd 0 va vb inp inn cmp cal calb molt_cal_switches
+xhold vdd 0 va vb phold molt_hold
+xstart vdd 0 pgate molt_startup
+xout vdd 0 pgate ptat_out molt_output
+xcomp comp cmp vdd 0 sg13g2_inv_1
+xcpgate pgate 0 cparasitic c=30f
+
+* Tian probes
+* The voltage probe of the driver under test carries the injection; the other
+* probe stays a plain wire.
+vtmain pamp pgate dc 0 ac 0
+vthold phold pgate dc 0 ac 0
+itest pgate 0 dc 0 ac 0
+
+.control
+set num_threads=1
+
+* normal mode, probe at the amplifier output
+op
+let pgate_v = v(pgate)
+echo "pgate_v = $&pgate_v"
+alter vtmain ac=1
+alter itest ac=0
+ac dec 20 10 1e9
+let va1 = v(pgate)
+let vi1 = i(vtmain)
+alter vtmain ac=0
+alter itest ac=1
+ac dec 20 10 1e9
+let va2 = v(pgate)
+let vi2 = i(vtmain)
+let tmain = (2*(ac1.va1*vi2 - ac1.vi1*va2) - ac1.va1 + vi2)/(2*(ac1.vi1*va2 - ac1.va1*vi2) + ac1.va1 - vi2 + 1)
+let gmain = db(tmain)
+let pmain = 180/pi*cph(tmain)
+meas ac fc_main when gmain=0 fall=1
+meas ac ph_main find pmain at=$&fc_main
+meas ac dc_main find gmain at=10
+let pm_main = 180 + ph_main
+echo "pm_main_deg = $&pm_main"
+echo "crossover_main_hz = $&fc_main"
+echo "loop_gain_main_db = $&dc_main"
+
+* calibration mode, the hold amplifier alone, probe at its output
+alter vtmain ac=0
+alter itest ac=0
+alterparam calmode=1
+reset
+op
+alter vthold ac=1
+alter itest ac=0
+ac dec 20 10 1e9
+let vh1 = v(pgate)
+let ih1 = i(vthold)
+alter vthold ac=0
+alter itest ac=1
+ac dec 20 10 1e9
+let vh2 = v(pgate)
+let ih2 = i(vthold)
+let thold = (2*(ac3.vh1*ih2 - ac3.ih1*vh2) - ac3.vh1 + ih2)/(2*(ac3.ih1*vh2 - ac3.vh1*ih2) + ac3.vh1 - ih2 + 1)
+let ghold = db(thold)
+let phold = 180/pi*cph(thold)
+meas ac fc_hold when ghold=0 fall=1
+meas ac ph_hold find phold at=$&fc_hold
+meas ac dc_hold find ghold at=10
+let pm_hold = 180 + ph_hold
+echo "pm_hold_deg = $&pm_hold"
+echo "crossover_hold_hz = $&fc_hold"
+echo "loop_gain_hold_db = $&dc_hold"
+
+* figure
+* The lower of the two margins is the loop's figure, because the hold loop
+* runs through every search.
+let phase_margin_deg = pm_main*(pm_main le pm_hold) + pm_hold*(pm_main gt pm_hold)
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

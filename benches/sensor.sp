@@ -1,0 +1,142 @@
+MOLT sensor bench: power-up, calibration and one ADC sample
+
+.include sg13g2_stdcell.spice
+.include $ROOT/spice/molt.sp
+.include $ROOT/benches/slope.inc
+
+.param trelease=30u
+.param ttrack=43u
+.param tsample=45.5u
+.param tstop=46u
+.param forced=0
+.param fcode0=0 fcode1=0 fcode2=0 fcode3=0 fcode4=0 fcode5=0 fcode6=1
+
+* supply, 10 us ramp through the package and grid
+vsupply vsrc 0 pwl(0 {forced*vdd} 10u {vdd})
+rsupply vsrc vdd 2
+csupply vdd 0 20p
+vidd vdd vdda 0
+bt tk 0 v=temper
+bslope ks 0 v=slope_v_per_k
+
+* clock and reset, through kit buffers for real edges
+vclkin clkin 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+xbclk clkpin clkin vdda 0 sg13g2_buf_1
+vrstin rstin 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+xbrst rstpin rstin vdda 0 sg13g2_buf_1
+
+* sensor
+xdut vdda 0 ptat_out comp sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 molt
+
+* SAR through d_cosim
+aadc [clkpin rstpin comp] [dclk drst dcomp] adcbridge
+.model adcbridge adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10)
+asar [dcomp drst dclk] [ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] null sarmodel
+.model sarmodel d_cosim simulation="$ROOT/build/cosim/molt_sar_cosim.so" delay=1e-10
+adac [ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] [done qeq qcal qt6 qt5 qt4 qt3 qt2 qt1 qt0] dacbridge
+.model dacbridge dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
+
+* logic-to-pin interface
+* The bridge levels are fixed, so each pin is rescaled to the supply. After the
+* transient the code can be forced here for the fine operating point.
+bcal sar_cal 0 v = (1-forced)*v(qcal)*v(vdda)/1.2
+beq sar_eq 0 v = (1-forced)*v(qeq)*v(vdda)/1.2
+bt0 sar_t0 0 v = ((1-forced)*v(qt0)/1.2 + forced*fcode0)*v(vdda)
+bt1 sar_t1 0 v = ((1-forced)*v(qt1)/1.2 + forced*fcode1)*v(vdda)
+bt2 sar_t2 0 v = ((1-forced)*v(qt2)/1.2 + forced*fcode2)*v(vdda)
+bt3 sar_t3 0 v = ((1-forced)*v(qt3)/1.2 + forced*fcode3)*v(vdda)
+bt4 sar_t4 0 v = ((1-forced)*v(qt4)/1.2 + forced*fcode4)*v(vdda)
+bt5 sar_t5 0 v = ((1-forced)*v(qt5)/1.2 + forced*fcode5)*v(vdda)
+bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
+
+* ADC front end
+* A kit transmission gate and a 2 pF cap_cmim that starts from 0 V, tracking
+* for 2.5 us after calibration
+vtrackin trackin 0 pwl(0 0 {ttrack} 0 {ttrack+1n} {vdd} {tsample} {vdd} {tsample+1n} 0)
+xbtrack track trackin vdda 0 sg13g2_buf_1
+xitrack trackb trackin vdda 0 sg13g2_inv_1
+xnadc ptat_out track adc 0 sg13_lv_nmos w=1u l=0.13u
+xpadc ptat_out trackb adc vdda sg13_lv_pmos w=1u l=0.13u
+xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
+
+.option method=gear reltol=1e-4
+.ic v(adc)=0
+.save v(ptat_out) v(adc) v(done) v(qcal) v(comp) v(xdut.pgate) v(xdut.inp) v(xdut.inn) v(vdda) i(vidd)
+.save v(qt0) v(qt1) v(qt2) v(qt3) v(qt4) v(qt5) v(qt6) v(tk) v(ks)
+
+.control
+set num_threads=1
+tran 5n {tstop} uic
+
+* timing
+meas tran t_done when v(done)=0.6 rise=1
+meas tran t_cal_on when v(qcal)=0.6 rise=1
+meas tran t_cal_off when v(qcal)=0.6 fall=1
+let t_rel = 30e-6
+let cal_time_us = (t_done - t_rel)*1e6
+echo "cal_time_us = $&cal_time_us"
+
+* sampled output
+meas tran v_sample find v(adc) at=45.49e-6
+meas tran v_settled find v(ptat_out) at=45.49e-6
+let tkel = v(tk)[0] + 273.15
+let t_read = v_sample/v(ks)[0] - 273.15
+let temp_error_c = t_read - v(tk)[0]
+echo "vptat_v = $&v_sample"
+echo "temp_error_c = $&temp_error_c"
+
+* supply current after calibration
+meas tran idd_avg avg i(vidd) from=42.5e-6 to=42.9e-6
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+
+* pgate during calibration
+meas tran pgate_ref find v(xdut.pgate) at=$&t_cal_on
+meas tran pgate_max max v(xdut.pgate) from=$&t_cal_on to=$&t_cal_off
+meas tran pgate_min min v(xdut.pgate) from=$&t_cal_on to=$&t_cal_off
+let drift_up = pgate_max - pgate_ref
+let drift_down = pgate_ref - pgate_min
+let pgate_drift_mv = 1e3*(drift_up*(drift_up gt drift_down) + drift_down*(drift_up le drift_down))
+echo "pgate_drift_mv = $&pgate_drift_mv"
+
+* final code
+meas tran c0 find v(qt0) at=45e-6
+meas tran c1 find v(qt1) at=45e-6
+meas tran c2 find v(qt2) at=45e-6
+meas tran c3 find v(qt3) at=45e-6
+meas tran c4 find v(qt4) at=45e-6
+meas tran c5 find v(qt5) at=45e-6
+meas tran c6 find v(qt6) at=45e-6
+let b0 = c0 gt 0.6
+let b1 = c1 gt 0.6
+let b2 = c2 gt 0.6
+let b3 = c3 gt 0.6
+let b4 = c4 gt 0.6
+let b5 = c5 gt 0.6
+let b6 = c6 gt 0.6
+let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6
+echo "code = $&code"
+
+* residual offset at the final code
+* A transient point at reltol 1e-4 is only good to about 70 uV at 0.7 V, so the
+* residual is taken from an operating point at the final code with reltol 1e-7.
+alterparam forced = 1
+alterparam fcode0 = $&b0
+alterparam fcode1 = $&b1
+alterparam fcode2 = $&b2
+alterparam fcode3 = $&b3
+alterparam fcode4 = $&b4
+alterparam fcode5 = $&b5
+alterparam fcode6 = $&b6
+reset
+option reltol=1e-7 abstol=1e-15 vntol=1e-9
+op
+let offset_mv = 1e3*(v(xdut.inp) - v(xdut.inn))
+let offset_abs = abs(offset_mv)
+let offset_pass = offset_abs le 0.3
+echo "offset_mv = $&offset_mv"
+echo "offset_pass = $&offset_pass"
+let op_ptat = v(ptat_out)
+echo "op_ptat_v = $&op_ptat"
+.endc
+.end

@@ -1,0 +1,28 @@
+* MOLT start-up
+
+.subckt molt_startup vdd vss pgate
+
+* reference for the sink
+* A stack of four long PMOS with the gate on vss sets about 0.26 uA at tt
+* with no help from the loop, so the sink exists in the dead state
+xpref1 pr1 vss vdd vdd sg13_lv_pmos w=0.3u l=10u
+xpref2 pr2 vss pr1 vdd sg13_lv_pmos w=0.3u l=10u
+xpref3 pr3 vss pr2 vdd sg13_lv_pmos w=0.3u l=10u
+xpref4 nref vss pr3 vdd sg13_lv_pmos w=0.3u l=10u
+xnref nref nref vss vss sg13_lv_nmos w=1.5u l=10u
+
+* current sense
+* A tenth of Mp_a (0.5 uA at 27 C) against a fifth of the reference (about 50 nA),
+* so sense goes high once the core passes about 20 % of its current
+xpsense sense pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
+xnsink sense nref vss vss sg13_lv_nmos w=0.3u l=10u
+
+* kick inverter, long channel to keep its crossing current small
+xpkick kick sense vdd vdd sg13_lv_pmos w=0.3u l=1u
+xnkick kick sense vss vss sg13_lv_nmos w=0.3u l=1u
+
+* pgate pull-down, on only while the core current is low
+xnpull pgate kick vss vss sg13_lv_nmos w=1u l=0.5u
+
+xcsense sense vss cparasitic c=5f
+.ends molt_startup
