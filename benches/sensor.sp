@@ -83,6 +83,8 @@ let tkel = v(tk)[0] + 273.15
 let t_read = v_sample/v(ks)[0] - 273.15
 let temp_error_c = t_read - v(tk)[0]
 echo "vptat_v = $&v_sample"
+let die_temp_c = v(tk)[0]
+echo "die_temp_c = $&die_temp_c"
 echo "temp_error_c = $&temp_error_c"
 
 * supply current after calibration

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of MOLT was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was shown with a failing case,
+and the plan was fixed before any circuit was drawn. A second reading of the
+fixed plan added the cases S1 to S4. No limit of the specification was eased
+for any of them.
+
+The last column names the bench or run that covers each finding and what it
+showed. Where that column says *open*, the covering run has not been made yet
+and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit's npn13G2 is not an ideal diode (nf = 1.018, tnf = 1.5e-4/K,
+       reverse Early voltage, emitter resistance, self-heating). With the
+       ideal slope the error reaches +11 °C at 105 °C.
+     - blocks every temperature row
+     - One slope constant S, fitted once through 0 K to the typical
+       transistors and used unchanged everywhere. A share of rsil in R1 gives
+       R_out/R1 a negative temperature coefficient that cancels the growth.
+     - ``core_char`` bench at hbt typ, wcs and bcs, 0 to 105 °C: the excess
+       of ΔVbe over (kT/q)·ln 8 grows from 2.0 % to 3.9 % at every hbt corner.
+       Then ``temperature_error_typical``.
+   * - F2
+     - A switch in series with pgate floats it for 9 µs and leaks 55 to
+       130 nA at 105 °C, so pgate drifts by 90 to 230 mV during the search.
+     - blocks temperature rows at 105 °C
+     - The loop is opened by disabling the output stage with rail-driven
+       switches, and the hold amplifier drives pgate at all times.
+     - ``sensor`` bench prints ``pgate_drift_mv`` at every run.
+   * - F3
+     - With Cc removed, node y rests at a rail after a rejected trial and the
+       next small trial is read wrong in 3 % to 5 % of samples.
+     - costs residual_offset
+     - The SAR's eq output shorts y to x while clk is high. The first stage
+       integrates for 0.5 µs from balance and comp is sampled at the next
+       rising edge.
+     - ``comparator`` bench at typical (a −3.2 mV trial, then +0.05 mV) and
+       the ``residual_offset`` row.
+   * - F4
+     - The trim step follows a PTAT unit current while the offset does not,
+       so a part calibrated cold reads up to 2.4 °C off when hot.
+     - blocks the main figure in use
+     - DAC units from a temperature-flat current (a PTAT share and a Vbe/R
+       share).
+     - open. The first-cut DAC takes its unit current from the amplifier
+       bias.
+   * - F5
+     - The loop factor gm(Mp)·R1 is 0.7 to 1.6, so the loop crosses at up to
+       1.6 times the amplifier's GBW and the planned margin shrinks.
+     - costs phase_margin
+     - GBW and Cc sized for a loop factor of 1.6.
+     - ``loop`` bench prints the crossover and the DC loop gain.
+   * - F6
+     - A sink biased from pgate closes a positive loop through the output
+       stage and costs 18° to 45° of margin.
+     - costs phase_margin
+     - The sink's bias is taken from a node that the amplifier does not
+       drive, or low-passed.
+     - ``loop`` bench, see the design notes for the sink's bias.
+   * - F7
+     - A start-up that senses va never fires at ff, 105 °C, because leakage
+       holds va above the sense threshold.
+     - costs startup
+     - The start-up senses the core current with a PMOS on pgate at a tenth
+       of Mp_a against a 50 nA sink.
+     - ``startup`` bench at every corner at 0 and 105 °C.
+   * - F8
+     - At close, Cc kicks pgate. done rises before ptat_out settles.
+     - costs margin
+     - Cc is parked on low-impedance nodes during calibration, and done is
+       asserted two cycles after close.
+     - ``sensor`` bench (ADC sample after done).
+   * - F9
+     - Mp_out has the least headroom, and its mirror error reaches 0.2 % to
+       0.5 % at ss, 1.08 V, 105 °C.
+     - costs margin
+     - ptat_out below 0.65 V at 105 °C, core Vdsat at most 0.12 V.
+     - open. Run with the corners.
+   * - F10
+     - An ADC capacitor that starts from 0 V and tracks for 1 µs leaves
+       13 mV, about 6 °C.
+     - costs temperature_error
+     - The sensor bench models the ADC as a kit switch and a 2 pF cap_cmim
+       from 0 V with a 2.5 µs track, and the interface states that time.
+     - ``sensor`` bench.
+   * - F11
+     - The CPU count of a whole sign-off run left out faults and the model.
+     - costs the 30-minute aim
+     - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
+       few runs.
+     - Timed sensor run in the design notes.
+   * - F12
+     - The comparator threshold error at ff and a truncating search add up
+       to 1.3 °C.
+     - costs margin
+     - DC gain of at least 80 dB at every corner, and a half-step offset
+       during the search so the code rounds.
+     - open for the corners. ``gain`` bench.
+   * - F13
+     - A DAC bit made with m= shares one mismatch draw, and the MSB is
+       non-monotonic in about 30 % of samples.
+     - costs residual_offset
+     - Every bit is built from separate unit instances.
+     - ``residual_offset`` row.
+   * - S1
+     - Threshold mismatch in the PMOS mirrors is neither calibrated nor
+       tested. 1 mV between Mp_out and Mp_b moves the output by 1.4 %, or
+       5.3 °C at 105 °C.
+     - costs temperature_error in production
+     - Mirror devices of 72 µm² each (about 0.26 mV of Vth mismatch per
+       pair), counted in C(pgate).
+     - open. A seeded run with MOS mismatch on and npn mismatch off.
+   * - S2
+     - No run calibrates at one temperature and reads at another.
+     - blocks the main figure in use
+     - As F4.
+     - open, with F4.
+   * - S3
+     - rsil and rppd are set by different process steps. With rsil 10 % high
+       and rppd 10 % low, R1/R_out moves by 1.2 % at the planned 6 % share.
+     - costs temperature_error
+     - The rsil share was cut to 1.9 % of R1 (see the design notes), which
+       cuts this term by three.
+     - open. Sensor runs with rsil and rppd at opposite limits.
+   * - S4
+     - With cal = 1 the hold amplifier alone closes the loop, and no bench
+       showed that loop stable.
+     - costs residual_offset
+     - The loop bench also injects at the hold amplifier's output with
+       cal = 1 and reports the lower margin as ``phase_margin_deg``.
+     - ``loop`` bench.

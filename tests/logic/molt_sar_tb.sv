@@ -1,0 +1,309 @@
+// MOLT SAR testbench
+
+`timescale 1ns / 1ps
+
+module molt_sar_tb;
+
+    localparam int Period      = 1000;
+    localparam int Unit        = 50;
+    localparam int LastCycle   = 16;
+    localparam int ReportLimit = 40;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       comp;
+    logic [6:0] trim;
+    logic       cal;
+    logic       eq;
+    logic       done;
+
+    int offset_uv = 0;
+    int failures = 0;
+    int reset_unknowns = 0;
+    int checks = 0;
+    int runs = 0;
+    int eq_rises = 0;
+    int output_events = 0;
+    bit equalized = 1'b0;
+
+    molt_sar dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .comp  (comp),
+        .trim  (trim),
+        .cal   (cal),
+        .eq    (eq),
+        .done  (done)
+    );
+
+    // Clock, rising edges at 500 ns + k us
+    always #(Period / 2) clk = ~clk;
+
+    // Comparator model
+    // A decision is valid only in a cycle that began with an equalize pulse,
+    // and is otherwise driven unknown, so a SAR that samples comp outside its
+    // search picks up an x. The trial is compared half a code step low so
+    // that the search rounds to the nearest code.
+    function automatic logic decide(input logic [6:0] code, input int offset);
+        int trial;
+        if ((^code) === 1'bx) return 1'bx;
+        trial = (2 * int'(code) - 127 - 1) * Unit;
+        return (trial < offset);
+    endfunction
+
+    always @(posedge eq) begin
+        equalized = 1'b1;
+        eq_rises++;
+    end
+
+    always @(negedge clk) begin
+        comp <= equalized ? decide(trim, offset_uv) : 1'bx;
+        equalized = 1'b0;
+    end
+
+    // Count output events
+    always @(trim or cal or eq or done) output_events++;
+
+    // Reference code, the nearest one and the lower one on a tie
+    function automatic logic [6:0] nearest_code(input int offset);
+        int best;
+        int best_distance;
+        int distance;
+        best = 0;
+        best_distance = -1;
+        for (int code = 0; code < 128; code++) begin
+            distance = offset - (2 * code - 127) * Unit;
+            if (distance < 0) distance = -distance;
+            if (best_distance < 0 || distance < best_distance) begin
+                best = code;
+                best_distance = distance;
+            end
+        end
+        return 7'(best);
+    endfunction
+
+    // Expected outputs after rising edge n of a calibration
+    function automatic logic [6:0] expected_trim(input int n, input logic [6:0] final_code);
+        int bit_index;
+        logic [6:0] upper;
+        if (n < 3) return 7'b1000000;
+        if (n > 9) return final_code;
+        bit_index = 9 - n;
+        upper = final_code & ~((7'd1 << (bit_index + 1)) - 7'd1);
+        return upper | (7'd1 << bit_index);
+    endfunction
+
+    function automatic int unknown_bits(input logic [9:0] value);
+        int count = 0;
+        for (int i = 0; i < 10; i++) begin
+            if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+        end
+        return count;
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= ReportLimit) $display("FAIL %0t: %s", $time, message);
+        if (failures == ReportLimit) $display("further failures are counted only");
+    endtask
+
+    // Compare the outputs with the sequence table
+    task automatic check_cycle(input int n, input logic [6:0] final_code, input bit clock_high,
+                               input string label);
+        logic [6:0] trim_expected;
+        logic       cal_expected;
+        logic       eq_expected;
+        logic       done_expected;
+        trim_expected = expected_trim(n, final_code);
+        cal_expected  = (n >= 1 && n <= 9);
+        eq_expected   = clock_high && n >= 3 && n <= 9;
+        done_expected = (n >= 13);
+        checks++;
+        if (trim !== trim_expected || cal !== cal_expected || eq !== eq_expected
+            || done !== done_expected) begin
+            fail($sformatf("%s cycle %0d clk %0d: trim %b cal %b eq %b done %b, expected %b %b %b %b",
+                           label, n, clock_high, trim, cal, eq, done,
+                           trim_expected, cal_expected, eq_expected, done_expected));
+        end
+    endtask
+
+    task automatic check_reset_state(input string label);
+        checks++;
+        if (trim !== 7'b1000000 || cal !== 1'b0 || eq !== 1'b0 || done !== 1'b0) begin
+            fail($sformatf("%s: in reset trim %b cal %b eq %b done %b", label, trim, cal, eq, done));
+        end
+    endtask
+
+    // Hold rst_n low for width ns
+    task automatic reset_pulse(input int width, input string label);
+        rst_n = 1'b0;
+        #1 check_reset_state(label);
+        #(width - 1);
+        check_reset_state(label);
+    endtask
+
+    // Hold rst_n low, then wait for the release phase after a rising edge
+    task automatic reset_until(input int width, input int release_phase, input string label);
+        reset_pulse(width, label);
+        @(posedge clk);
+        #(release_phase);
+    endtask
+
+    // Release rst_n and check every cycle up to stop_cycle
+    // A stop_cycle above LastCycle runs the whole sequence and checks the
+    // equalize pulses and the quiet time after done as well.
+    task automatic calibrate(input int offset, input int stop_cycle, input int stop_phase,
+                             input string label);
+        logic [6:0] final_code;
+        int         events_at_done;
+        bit         running;
+        final_code = nearest_code(offset);
+        offset_uv  = offset;
+        eq_rises   = 0;
+        running    = 1'b1;
+        runs++;
+        rst_n = 1'b1;
+        #1 check_cycle(0, final_code, clk, label);
+        @(posedge clk);
+        for (int n = 1; n <= LastCycle && running; n++) begin
+            if (n == stop_cycle) begin
+                #(stop_phase);
+                running = 1'b0;
+            end else begin
+                #(Period / 4) check_cycle(n, final_code, 1'b1, label);
+                if (n == 13) events_at_done = output_events;
+                #(Period / 2) check_cycle(n, final_code, 1'b0, label);
+                @(posedge clk);
+            end
+        end
+        if (running) begin
+            #1;
+            checks++;
+            if (eq_rises != 7) fail($sformatf("%s: %0d equalize pulses, expected 7", label, eq_rises));
+            checks++;
+            if (output_events != events_at_done) begin
+                fail($sformatf("%s: %0d output events after done", label,
+                               output_events - events_at_done));
+            end
+        end
+    endtask
+
+    // Calibrate, break it off with a rst_n pulse and check the restart
+    task automatic interrupt(input int offset, input int cycle, input int phase, input int width,
+                             input int restart_offset, input string label);
+        $display("case %s: rst_n low in cycle %0d at %0d ns for %0d ns", label, cycle, phase, width);
+        reset_until(1500, 500, {label, " first reset"});
+        calibrate(offset, cycle, phase, {label, " before pulse"});
+        reset_pulse(width, {label, " pulse"});
+        calibrate(restart_offset, LastCycle + 1, 0, {label, " after pulse"});
+    endtask
+
+    // Read the offsets from the case file
+    task automatic run_case_file(input string path);
+        int file;
+        int value;
+        int status;
+        int count;
+        string line;
+        count = 0;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            fail($sformatf("cannot open case file %s", path));
+            status = 0;
+        end else begin
+            status = $fgets(line, file);
+        end
+        while (status > 0) begin
+            if (line.len() > 0 && line.substr(0, 0) != "#" && line.substr(0, 0) != "\n") begin
+                if ($sscanf(line, "%d", value) == 1) begin
+                    reset_until(1500, 500, "case file");
+                    calibrate(value, LastCycle + 1, 0, $sformatf("offset %0d uV", value));
+                    count++;
+                end else begin
+                    fail($sformatf("unreadable case line: %s", line));
+                end
+            end
+            status = $fgets(line, file);
+        end
+        if (file != 0) $fclose(file);
+        $display("case file: %0d offsets, %0d failures so far", count, failures);
+        if (count == 0) fail("case file holds no offsets");
+    endtask
+
+    int failures_before;
+
+    initial begin
+        string case_path;
+
+        $timeformat(-9, 0, " ns", 0);
+
+        // Reset from the unknown power-up state
+        // rst_n is asserted while clk is high, after an edge has clocked the
+        // unknown state, so that a flop without an asynchronous reset still
+        // shows x on the outputs.
+        $display("case reset: outputs from power-up through one calibration");
+        #600;
+        rst_n = 1'b0;
+        #1;
+        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        #200;
+        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        #2000;
+        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        @(posedge clk);
+        #500;
+        failures_before = failures;
+        fork
+            calibrate(-3170, LastCycle + 1, 0, "reset test");
+            begin
+                repeat (4 * (LastCycle + 1)) begin
+                    #(Period / 4) reset_unknowns += unknown_bits({done, eq, cal, trim});
+                end
+            end
+        join
+        $display("case reset: %0d unknown output bits, %0d failures", reset_unknowns,
+                 failures - failures_before);
+
+        // Run the listed offsets
+        if (!$value$plusargs("cases=%s", case_path)) begin
+            fail("no +cases= file given");
+        end else begin
+            $display("case file: %s", case_path);
+            run_case_file(case_path);
+        end
+
+        // Sweep past both ends of the range
+        failures_before = failures;
+        for (int offset = -6600; offset <= 6600; offset += 25) begin
+            reset_until(1000 + 100 * ((offset / 25) & 7), 200 + 100 * ((offset / 25) & 7),
+                        "sweep");
+            calibrate(offset, LastCycle + 1, 0, $sformatf("sweep %0d uV", offset));
+        end
+        $display("case sweep: -6600 to 6600 uV in 25 uV steps, %0d failures",
+                 failures - failures_before);
+
+        // Break off calibrations with rst_n pulses
+        failures_before = failures;
+        interrupt(1234, 6, 600, 200, -3170, "mid-search, clk low");
+        interrupt(-20, 5, 800, 500, 30, "across a rising edge");
+        interrupt(6300, 4, 100, 150, -6300, "while equalizing");
+        interrupt(-6400, 2, 300, 300, 6400, "during settle");
+        interrupt(2000, 10, 400, 100, -2000, "during close");
+        interrupt(50, 12, 900, 50, -50, "one cycle before done");
+        interrupt(3333, LastCycle, 200, 400, -4444, "after done");
+        interrupt(0, 9, 999, 2, 100, "short pulse before the last decision");
+        $display("case interrupt: %0d failures", failures - failures_before);
+
+        $display("summary runs=%0d checks=%0d failures=%0d reset_unknowns=%0d",
+                 runs, checks, failures, reset_unknowns);
+        $finish;
+    end
+
+    // Stop a run that never ends
+    initial begin
+        #(Period * 60000);
+        $display("FAIL watchdog: the bench did not finish within 60000 cycles");
+        $fatal(1, "watchdog");
+    end
+
+endmodule
