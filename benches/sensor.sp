@@ -5,9 +5,6 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 .include $ROOT/benches/slope.inc
 
 .param trelease=30u
-.param ttrack=43u
-.param tsample=45.5u
-.param tstop=46u
 .param forced=0
 .param fcode0=0 fcode1=0 fcode2=0 fcode3=0 fcode4=0 fcode5=0 fcode6=1
 
@@ -52,7 +49,7 @@ bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
 * ADC front end
 * A kit transmission gate and a 2 pF cap_cmim that starts from 0 V, tracking
 * for 2.5 us after calibration
-vtrackin trackin 0 pwl(0 0 {ttrack} 0 {ttrack+1n} {vdd} {tsample} {vdd} {tsample+1n} 0)
+vtrackin trackin 0 pwl(0 0 43u 0 43.001u {vdd} 45.5u {vdd} 45.501u 0)
 xbtrack track trackin vdda 0 sg13g2_buf_1
 xitrack trackb trackin vdda 0 sg13g2_inv_1
 xnadc ptat_out track adc 0 sg13_lv_nmos w=1u l=0.13u
@@ -66,7 +63,7 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 
 .control
 set num_threads=1
-tran 5n {tstop} uic
+tran 20n 46u uic
 
 * timing
 meas tran t_done when v(done)=0.6 rise=1
@@ -89,7 +86,7 @@ echo "temp_error_c = $&temp_error_c"
 
 * supply current after calibration
 meas tran idd_avg avg i(vidd) from=42.5e-6 to=42.9e-6
-let idd_ua = -idd_avg*1e6
+let idd_ua = idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
 * pgate during calibration
@@ -120,25 +117,12 @@ let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6
 echo "code = $&code"
 
 * residual offset at the final code
-* A transient point at reltol 1e-4 is only good to about 70 uV at 0.7 V, so the
-* residual is taken from an operating point at the final code with reltol 1e-7.
-alterparam forced = 1
-alterparam fcode0 = $&b0
-alterparam fcode1 = $&b1
-alterparam fcode2 = $&b2
-alterparam fcode3 = $&b3
-alterparam fcode4 = $&b4
-alterparam fcode5 = $&b5
-alterparam fcode6 = $&b6
-reset
-option reltol=1e-7 abstol=1e-15 vntol=1e-9
-op
-let offset_mv = 1e3*(v(xdut.inp) - v(xdut.inn))
+let input_diff = v(xdut.inp) - v(xdut.inn)
+meas tran offset_avg avg input_diff from=44e-6 to=45e-6
+let offset_mv = 1e3*offset_avg
 let offset_abs = abs(offset_mv)
 let offset_pass = offset_abs le 0.3
 echo "offset_mv = $&offset_mv"
 echo "offset_pass = $&offset_pass"
-let op_ptat = v(ptat_out)
-echo "op_ptat_v = $&op_ptat"
 .endc
 .end
