@@ -57,6 +57,7 @@ meas ac ph_main find pmain at=$&fc_main
 meas ac dc_main find gmain at=10
 let pm_main = 180 + ph_main
 echo "pm_main_deg = $&pm_main"
+set pm_main_value = "$&pm_main"
 echo "crossover_main_hz = $&fc_main"
 echo "loop_gain_main_db = $&dc_main"
 
@@ -90,7 +91,8 @@ echo "loop_gain_hold_db = $&dc_hold"
 * figure
 * The lower of the two margins is the loop's figure, because the hold loop
 * runs through every search.
-let phase_margin_deg = pm_main*(pm_main le pm_hold) + pm_hold*(pm_main gt pm_hold)
+let pm_first = $pm_main_value
+let phase_margin_deg = pm_first*(pm_first le pm_hold) + pm_hold*(pm_first gt pm_hold)
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

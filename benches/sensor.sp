@@ -5,6 +5,7 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 .include $ROOT/benches/slope.inc
 
 .param trelease=30u
+.param track_us=2.5
 .param forced=0
 .param fcode0=0 fcode1=0 fcode2=0 fcode3=0 fcode4=0 fcode5=0 fcode6=1
 
@@ -47,9 +48,10 @@ bt5 sar_t5 0 v = ((1-forced)*v(qt5)/1.2 + forced*fcode5)*v(vdda)
 bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
 
 * ADC front end
-* A kit transmission gate and a 2 pF cap_cmim that starts from 0 V, tracking
-* for 2.5 us after calibration
-vtrackin trackin 0 pwl(0 0 43u 0 43.001u {vdd} 45.5u {vdd} 45.501u 0)
+* A kit transmission gate and a 2 pF cap_cmim that starts from 0 V and tracks
+* for track_us before the sample at 45.5 us. track_us=45 keeps it connected
+* from the start, as a static load.
+vtrackin trackin 0 pwl(0 0 {45.5u-track_us*1u} 0 {45.501u-track_us*1u} {vdd} 45.5u {vdd} 45.501u 0)
 xbtrack track trackin vdda 0 sg13g2_buf_1
 xitrack trackb trackin vdda 0 sg13g2_inv_1
 xnadc ptat_out track adc 0 sg13_lv_nmos w=1u l=0.13u
@@ -83,6 +85,32 @@ echo "vptat_v = $&v_sample"
 let die_temp_c = v(tk)[0]
 echo "die_temp_c = $&die_temp_c"
 echo "temp_error_c = $&temp_error_c"
+
+* settling after close
+meas tran pgate_final find v(xdut.pgate) at=42.9e-6
+meas tran pgate_close_max max v(xdut.pgate) from=$&t_cal_off to=42.9e-6
+meas tran pgate_close_min min v(xdut.pgate) from=$&t_cal_off to=42.9e-6
+let step_up = pgate_close_max - pgate_final
+let step_down = pgate_final - pgate_close_min
+let pgate_step_mv = 1e3*(step_up*(step_up gt step_down) + step_down*(step_up le step_down))
+echo "pgate_step_mv = $&pgate_step_mv"
+meas tran ptat_final find v(ptat_out) at=42.9e-6
+let ptat_band = abs(v(ptat_out) - ptat_final) gt 1e-4
+let ptat_last = t_cal_off
+let n = length(ptat_band)
+let k = 0
+while k lt n
+  if ptat_band[k] gt 0.5
+    if time[k] le 42.9e-6
+      if time[k] ge t_cal_off
+        let ptat_last = time[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let ptat_settle_us = (ptat_last - t_cal_off)*1e6
+echo "ptat_settle_us = $&ptat_settle_us"
 
 * supply current after calibration
 meas tran idd_avg avg i(vidd) from=42.5e-6 to=42.9e-6

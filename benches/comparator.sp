@@ -1,0 +1,160 @@
+amplifier in comparator mode after a large trial
+.include sg13g2_stdcell.spice
+
+* supply and temperature
+vs vdd 0 {vdd}
+bt tk 0 v=temper
+
+* core operating point
+* The hold amplifier's pgate is stood in by a PTAT-fed core PMOS diode.
+bibias vdd ibias i=5u*(temper+273.15)/300.15
+bvbe vdd vbe i=5u*(temper+273.15)/300.15
+xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
+bpgate pgate 0 i=5u*(temper+273.15)/300.15
+xhold pgate pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+
+* pgate load
+vdrain drain 0 0.7
+xla drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+xlb drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+xlc drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+xls drain pgate vdd vdd sg13_lv_pmos w=2.4u l=3u ng=1
+xlh pgate 0 cparasitic c=100f
+
+* trial inputs
+* -3.2 mV up to the edge at 2 us, then +0.05 mV, as the SAR moves the code there.
+vdiff inp vbe dc 0 pwl(0 -3.2m 2u -3.2m 2.001u 0.05m)
+vinn inn vbe 0
+
+* clock and equalize
+* clk is high from 1 to 1.5 us and from 2 to 2.5 us. eq follows clk through kit
+* cells, and comp is read at the rising edges at 2 and 3 us.
+vclk clkpwl 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0 3u 0 3.001u {vdd} 3.5u {vdd})
+vclkoff clkraw clkpwl 0
+xbeq eq clkraw vdd 0 sg13g2_buf_1
+xieq eqb clkraw vdd 0 sg13g2_inv_1
+
+* calibration mode at code 64
+vcal cal 0 {vdd}
+vcalb calb 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vt6 t6 0 {vdd}
+vtb0 tb0 0 {vdd}
+vtb1 tb1 0 {vdd}
+vtb2 tb2 0 {vdd}
+vtb3 tb3 0 {vdd}
+vtb4 tb4 0 {vdd}
+vtb5 tb5 0 {vdd}
+vtb6 tb6 0 0
+
+xamp vdd 0 inp inn pgate ibias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
+
+* decision chain
+xinv comp cmp vdd 0 sg13g2_inv_1
+xload sample comp vdd 0 sg13g2_buf_1
+
+.control
+option method=gear reltol=1e-4
+save v(comp) v(cmp) v(xamp.y) v(xamp.x) v(vdd) v(tk)
+
+* decide two trials
+tran 2n 3u 0 5n
+meas tran comp_1 find v(comp) at=1.999u
+meas tran comp_2 find v(comp) at=2.999u
+let half = v(vdd)[0]/2
+let decision_1 = comp_1 gt half
+let decision_2 = comp_2 gt half
+let comp_ok_1 = decision_1 eq 1
+let comp_ok_2 = decision_2 eq 0
+echo "decision_1 = $&decision_1"
+echo "decision_2 = $&decision_2"
+echo "comp_ok_1 = $&comp_ok_1"
+echo "comp_ok_2 = $&comp_ok_2"
+
+* find the balance at a few codes
+* eq is held low. The input that brings y to x is interpolated from two points
+* 0.2 mV either side of the expected balance, where the first stage is linear.
+option reltol=1e-6
+let vdd_level = v(vdd)[0]
+set vh = $&vdd_level
+set half = $&half
+let level = -$vh
+alter @vclkoff[dc] = $&level
+foreach code 0 1 63 64 126 127
+    let level = (floor($code/1) - 2*floor($code/2))*$vh
+    alter @vt0[dc] = $&level
+    let level = $vh - level
+    alter @vtb0[dc] = $&level
+    let level = (floor($code/2) - 2*floor($code/4))*$vh
+    alter @vt1[dc] = $&level
+    let level = $vh - level
+    alter @vtb1[dc] = $&level
+    let level = (floor($code/4) - 2*floor($code/8))*$vh
+    alter @vt2[dc] = $&level
+    let level = $vh - level
+    alter @vtb2[dc] = $&level
+    let level = (floor($code/8) - 2*floor($code/16))*$vh
+    alter @vt3[dc] = $&level
+    let level = $vh - level
+    alter @vtb3[dc] = $&level
+    let level = (floor($code/16) - 2*floor($code/32))*$vh
+    alter @vt4[dc] = $&level
+    let level = $vh - level
+    alter @vtb4[dc] = $&level
+    let level = (floor($code/32) - 2*floor($code/64))*$vh
+    alter @vt5[dc] = $&level
+    let level = $vh - level
+    alter @vtb5[dc] = $&level
+    let level = (floor($code/64) - 2*floor($code/128))*$vh
+    alter @vt6[dc] = $&level
+    let level = $vh - level
+    alter @vtb6[dc] = $&level
+    let centre = (128 - 2*$code)*0.05m
+    let start = centre - 0.2m
+    let stop = centre + 0.2m
+    set start = $&start
+    set stop = $&stop
+    dc vdiff $start $stop 0.4m
+    let error = v(xamp.y) - v(xamp.x)
+    let balance = $start - error[0]*($stop - $start)/(error[1] - error[0])
+    set balance$code = $&balance
+end
+let step_low = 1e3*($balance0 - $balance1)
+let dac_step_mv = 1e3*($balance63 - $balance64)
+let step_high = 1e3*($balance126 - $balance127)
+let span = 1e3*($balance0 - $balance127)/127
+let balance_64 = 1e6*$balance64
+echo "dac_step_mv = $&dac_step_mv"
+echo "dac_step_low_mv = $&step_low"
+echo "dac_step_high_mv = $&step_high"
+echo "dac_mean_step_mv = $&span"
+echo "balance_64_uv = $&balance_64"
+
+* find the comparator threshold at code 64
+* The static threshold is interpolated from 5 uV steps. A finer sweep stalls in the
+* operating point at the comparator's trip at ss and 0 C.
+alter @vt0[dc] = 0
+alter @vtb0[dc] = $vh
+alter @vt1[dc] = 0
+alter @vtb1[dc] = $vh
+alter @vt2[dc] = 0
+alter @vtb2[dc] = $vh
+alter @vt3[dc] = 0
+alter @vtb3[dc] = $vh
+alter @vt4[dc] = 0
+alter @vtb4[dc] = $vh
+alter @vt5[dc] = 0
+alter @vtb5[dc] = $vh
+alter @vt6[dc] = $vh
+alter @vtb6[dc] = 0
+dc vdiff -300u 300u 5u
+meas dc threshold when v(comp)=$half fall=1
+let threshold_64 = 1e6*threshold
+echo "threshold_64_uv = $&threshold_64"
+.endc
+.end
