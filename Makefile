@@ -10,7 +10,7 @@ BENCHES := sensor gain loop startup
 
 include mk/cosim.mk
 
-.PHONY: all bench mc test logic cosim-check layout extract model datasheet clean
+.PHONY: all bench mc slope test logic cosim-check layout extract model datasheet clean
 
 all: cosim
 
@@ -29,6 +29,12 @@ mc: cosim
 	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
 	echo "== sensor, 20 mismatch samples, $$point"; \
 	signoff sim signoff/molt.toml sensor $$point --samples 20
+
+# slope constant from the typical corner, 0 to 105 C
+slope: cosim
+	signoff sim signoff/molt.toml sensor --corner typical --at temp=0,27,55,80,105 --samples 0
+	$(PYTHON) model/fit_slope.py build/signoff/molt.sim.sensor/spec/sensor \
+	  --name "make slope: signoff sim signoff/molt.toml sensor --corner typical --at temp=0,27,55,80,105 --samples 0 (schematic)"
 
 logic:
 	$(PYTHON) tests/logic/run_logic.py
