@@ -38,6 +38,14 @@ bt4 sar_t4 0 v = v(qt4)*v(vdd)/1.2
 bt5 sar_t5 0 v = v(qt5)*v(vdd)/1.2
 bt6 sar_t6 0 v = v(qt6)*v(vdd)/1.2
 
+* optional dead start
+* With hold_us above zero a bench switch holds pgate at vdd until hold_us, so
+* the core starts from its zero-current state after the ramp.
+.param hold_us=0
+vholdin holdin 0 pwl(0 {vdd*(hold_us > 0)} {hold_us*1u+1n} {vdd*(hold_us > 0)} {hold_us*1u+2n} 0)
+sholdpgate vdd xdut.pgate holdin 0 holdswitch
+.model holdswitch sw vt=0.3 vh=0.05 ron=100 roff=1e12
+
 * ADC input load, switch open
 xcadc ptat_out 0 cap_cmim w=36.5u l=36.5u
 

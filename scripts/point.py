@@ -43,7 +43,7 @@ def main(argv):
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         fail(f"T={temp:g} C is outside the sensor's range of {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
 
-    print(f"--corner {name} --at vdd={vdd:g},temp={temp:g}")
+    print(f"--corner {name} --at vdd={vdd:g} --at temp={temp:g}")
 
 
 if __name__ == "__main__":

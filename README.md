@@ -1,0 +1,108 @@
+# MOLT
+
+MOLT is an on-die temperature sensor for the hotspots of a processor or
+accelerator in IHP SG13G2. It gives a voltage proportional to absolute
+temperature (PTAT) on `ptat_out`, which the chip's housekeeping ADC samples on
+2 pF. It runs from 1.08 to 1.32 V on sg13_lv devices over 0 to 105 °C, and
+keeps within ±2.5 °C of its ideal line at every corner with no trim at test.
+
+Two npn13G2 branches at a 1:8 emitter ratio are forced to equal currents by a
+two-stage Miller amplifier, so the current through R1 is ΔVbe/R1. A mirrored
+copy of that current through R_out, made of the same resistor units, gives
+`ptat_out`. At power-up a SystemVerilog SAR opens the loop, reads the
+amplifier's first stage as a comparator through a kit inverter, and sets a
+7-bit trim DAC that nulls the amplifier's offset. A small hold amplifier keeps
+the core biased while the loop is open.
+
+```
+ vdd ──┬──────────┬──────────┬───────────┬────────────┬──────────────┐
+     Mp_a       Mp_b      Mp_out      Mp_bias      start-up      hold amplifier
+       │ va       │ vb       │ ptat_out   │          (senses the    (va, vb in,
+      Q1 (1x)    R1        R_out          ▼          core current)  pgate out)
+                  │       ADC switch  amplifier
+                 Q8 (8x)  and 2 pF      bias
+ pgate: gates of Mp_a, Mp_b, Mp_out and Mp_bias, driven by the amplifier
+
+ va ─┬──────────────── inn ┐
+ vb ─┴─ input switches ─ inp ├ first stage (trim DAC into x and y, eq switch y to x)
+                             ├── output stage, Cc to pgate ─────────── pgate
+                             └── comparator stage ─ kit inverter ─ comp ─ SAR ─ trim[6:0], cal, eq, done
+```
+
+## Results
+
+Every figure below comes from one whole run of `signoff run signoff/molt.toml`
+on the schematic (the amplifier is not drawn yet, so no figure comes from an
+extracted layout). Temperature rows run at 0, 27, 55, 80 and 105 °C. The
+corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and
+npn13G2 wcs) and fast (ff, 1.32 V, 105 °C, passives and npn13G2 bcs).
+
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| Temperature error, typical | ±2.5 °C | −0.48 to +0.47 °C | typical | schematic | met |
+| Temperature error, every corner | ±2.5 °C | −1.19 to +1.70 °C | slow, 0 °C worst | schematic | met |
+| Temperature error, stretch | ±1.0 °C | 5 of 15 points outside | slow, 0 °C worst | schematic | missed (stretch) |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.35 | slow | schematic | missed, pending |
+| Calibration time | ≤ 20 µs | 12.5 µs | every corner | schematic | met |
+| Amplifier DC gain | ≥ 60 dB | 70.2 dB | slow, 105 °C | schematic | met |
+| Loop phase margin | ≥ 55° | 79.0° | fast, 0 °C | schematic | met |
+| Start-up from a 10 µs ramp | ≤ 30 µs | 27.0 µs | slow, 0 °C | schematic | met |
+| Supply current | ≤ 60 µA | 42.9 µA | typical | schematic | met |
+| Model agreement | ≤ 0.3 °C | not built | | model | pending |
+| SAR logic bench failures | 0 | 0 | Icarus | logic | met |
+| SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
+| SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
+| SAR hold slack, 5 % derate | ≥ 0 ns | 0.175 ns | slow and fast Liberty | routed | met |
+| SAR route violations | 0 | 0 | | routed | met |
+
+The phase margin is the lower of the normal loop and the hold loop that runs
+during calibration. The slope constant S = 1.643421 mV/K was fitted through
+0 K to the typical schematic runs by `make slope` and is used unchanged at every
+corner and in every sample.
+
+## Getting started
+
+On a fresh machine these two commands do all the set-up that they need:
+
+```
+make bench          # the benches at the typical corner
+make test           # the project's own tests, then signoff run on every configuration
+```
+
+`make bench` and `make mc` take a point of the specification's ranges. An
+unknown corner, or a supply or temperature outside them, stops with an error.
+
+| Command | What it does |
+|---|---|
+| `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point (CORNER is tt, ss or ff) |
+| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples, with the residual offsets |
+| `make slope` | refits the slope constant S from the typical runs into `benches/slope.inc` |
+| `make cosim` | builds the SAR's co-simulation library with Verilator (`ngspice vlnggen`) |
+| `make logic` | the SAR's self-checking bench and reset test in Icarus |
+| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; each stops with an error and stands in `signoff/pending` |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine.
+`make test` runs `signoff run` on every configuration in `signoff/`. Only a last
+line of SIGNOFF PASS is signed off. A run whose failures all stand in
+`signoff/pending` ends in SIGNOFF OPEN, and the list of what is not met or not
+built yet is `signoff/pending`, which CI prints.
+
+The tools are used where this machine has them: ngspice 45 with the SG13G2
+models under `$PDK_ROOT`, Verilator, Icarus Verilog 13, Yosys with read_slang,
+and OpenROAD-flow-scripts in `$FLOW_HOME` for the SAR. CI (`.ci/run`) installs
+the Debian packages it needs and runs `make test`.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file, and the top level `molt.sp` |
+| `rtl/` | the SAR and its co-simulation wrapper |
+| `benches/` | one ngspice deck for each bench, and the slope constant |
+| `model/` | the slope fit |
+| `flow/` | the OpenROAD configuration of the SAR and the script that runs it |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | unit tests, the logic bench, cases written here, planted faults |
+| `doc/` | design review and design notes |
