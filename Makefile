@@ -20,7 +20,7 @@ bench: cosim
 	status=0; \
 	for bench in $(BENCHES); do \
 	  echo "== $$bench $$point"; \
-	  signoff sim signoff/molt.toml $$bench $$point || status=1; \
+	  signoff sim signoff/molt.toml $$bench $$point --samples 0 || status=1; \
 	done; \
 	exit $$status
 
@@ -28,7 +28,16 @@ bench: cosim
 mc: cosim
 	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
 	echo "== sensor, 20 mismatch samples, $$point"; \
-	signoff sim signoff/molt.toml sensor $$point --samples 20
+	signoff sim signoff/molt.toml sensor $$point --samples 20; \
+	status=$$?; \
+	echo "== residual offset after calibration, each sample"; \
+	for log in $$(ls build/signoff/molt.sim.sensor/spec/sensor/*sample*/run.log | sort -V); do \
+	  sample=$$(basename $$(dirname $$log)); \
+	  code=$$(sed -n 's/^code = //p' $$log); \
+	  offset=$$(sed -n 's/^offset_mv = //p' $$log); \
+	  echo "$$sample code $${code:-none} offset_mv $${offset:-none}"; \
+	done; \
+	exit $$status
 
 # slope constant from the typical corner, 0 to 105 C
 slope: cosim

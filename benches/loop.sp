@@ -2,6 +2,7 @@ MOLT loop bench: PTAT loop gain by Tian's injection
 
 .include sg13g2_stdcell.spice
 .param calmode=0
+.param sinkhold=0
 
 * supply and controls
 vs vdd 0 {vdd}
@@ -25,6 +26,11 @@ xout vdd 0 pgate ptat_out molt_output
 xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 
+* sink bias held at AC
+* With sinkhold=1 a 1 F bench capacitor pins the output-stage sink's gate, so
+* the loop is measured without the path from pgate through the sink's bias.
+csinkhold xamp.sink 0 {1e-18 + sinkhold}
+
 * Tian probes
 * The voltage probe of the driver under test carries the injection; the other
 * probe stays a plain wire.
@@ -39,6 +45,8 @@ set num_threads=1
 op
 let pgate_v = v(pgate)
 echo "pgate_v = $&pgate_v"
+let sink_v = v(xamp.sink)
+echo "sink_v = $&sink_v"
 alter vtmain ac=1
 alter itest ac=0
 ac dec 20 10 1e9
@@ -87,12 +95,40 @@ let pm_hold = 180 + ph_hold
 echo "pm_hold_deg = $&pm_hold"
 echo "crossover_hold_hz = $&fc_hold"
 echo "loop_gain_hold_db = $&dc_hold"
+set pm_hold_value = "$&pm_hold"
+
+* normal mode with the sink's gate held
+alter vthold ac=0
+alter itest ac=0
+alterparam calmode=0
+alterparam sinkhold=1
+reset
+op
+alter vtmain ac=1
+alter itest ac=0
+ac dec 20 10 1e9
+let vs1 = v(pgate)
+let is1 = i(vtmain)
+alter vtmain ac=0
+alter itest ac=1
+ac dec 20 10 1e9
+let vs2 = v(pgate)
+let is2 = i(vtmain)
+let tsink = (2*(ac5.vs1*is2 - ac5.is1*vs2) - ac5.vs1 + is2)/(2*(ac5.is1*vs2 - ac5.vs1*is2) + ac5.vs1 - is2 + 1)
+let gsink = db(tsink)
+let psink = 180/pi*cph(tsink)
+meas ac fc_sink when gsink=0 fall=1
+meas ac ph_sink find psink at=$&fc_sink
+let pm_sink = 180 + ph_sink
+echo "pm_sink_held_deg = $&pm_sink"
+echo "crossover_sink_held_hz = $&fc_sink"
 
 * figure
 * The lower of the two margins is the loop's figure, because the hold loop
 * runs through every search.
 let pm_first = $pm_main_value
-let phase_margin_deg = pm_first*(pm_first le pm_hold) + pm_hold*(pm_first gt pm_hold)
+let pm_second = $pm_hold_value
+let phase_margin_deg = pm_first*(pm_first le pm_second) + pm_second*(pm_first gt pm_second)
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end
