@@ -6,6 +6,15 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 
 .param trelease=30u
 .param track_us=2.5
+
+* resistor skew
+* skew=1 sets rsil to its wcs sheet resistance and rppd to its bcs one, and
+* skew=-1 the reverse, to show the two film types moving apart.
+.param skew=0
+.if (skew != 0)
+.param rsh_rsil={7.0*(1+0.14*skew)}
+.param rsh_rppd={260*(1-0.10*skew)}
+.endif
 .param forced=0
 .param fcode0=0 fcode1=0 fcode2=0 fcode3=0 fcode4=0 fcode5=0 fcode6=1
 
