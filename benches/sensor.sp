@@ -27,9 +27,11 @@ bt tk 0 v=temper
 bslope ks 0 v=slope_v_per_k
 
 * clock and reset, through kit buffers for real edges
-vclkin clkin 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vclkin clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+rclkin clksrc clkin 200
 xbclk clkpin clkin vdda 0 sg13g2_buf_1
-vrstin rstin 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+vrstin rstsrc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+rrstin rstsrc rstin 200
 xbrst rstpin rstin vdda 0 sg13g2_buf_1
 
 * sensor
@@ -60,7 +62,8 @@ bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
 * A kit transmission gate and a 2 pF cap_cmim that starts from 0 V and tracks
 * for track_us before the sample at 45.5 us. track_us=45 keeps it connected
 * from the start, as a static load.
-vtrackin trackin 0 pwl(0 0 {45.5u-track_us*1u} 0 {45.501u-track_us*1u} {vdd} 45.5u {vdd} 45.501u 0)
+vtrackin tracksrc 0 pwl(0 0 {45.5u-track_us*1u} 0 {45.501u-track_us*1u} {vdd} 45.5u {vdd} 45.501u 0)
+rtrackin tracksrc trackin 200
 xbtrack track trackin vdda 0 sg13g2_buf_1
 xitrack trackb trackin vdda 0 sg13g2_inv_1
 xnadc ptat_out track adc 0 sg13_lv_nmos w=1u l=0.13u

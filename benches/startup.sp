@@ -12,7 +12,8 @@ bt tk 0 v=temper
 bslope ks 0 v=slope_v_per_k
 
 * clock running, reset held
-vclkin clkin 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vclkin clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+rclkin clksrc clkin 200
 xbclk clkpin clkin vdd 0 sg13g2_buf_1
 xbrst rstpin 0 vdd 0 sg13g2_buf_1
 

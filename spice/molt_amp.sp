@@ -22,9 +22,11 @@ xm4 y x vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xmen6 s6 cal vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xm6 pgate y s6 vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xmc7 pgate cas d7 vss sg13_lv_nmos w=8u l=1u ng=4
-xm7 d7 g7 vss vss sg13_lv_nmos w=16u l=1u ng=8
-xmon7 g7 calb sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmoff7 g7 cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The sink is disabled at its source, so its gate stays on the filtered sink node.
+* Switching the gate instead shared the 16 um2 gate with the filter capacitor at every
+* change of cal and kicked pgate at close.
+xm7 d7 sink s7 vss sg13_lv_nmos w=16u l=1u ng=8
+xmen7 s7 calb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * sink replica
 * An eighth of the output stage with its gate on x sets the sink current, so y
@@ -35,7 +37,9 @@ xmenr sr vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmr top x sr vdd sg13_lv_pmos w=8u l=0.5u ng=1
 xmrl top top rep vss sg13_lv_nmos w=0.5u l=2u ng=1
 xmrc rep cas drep vss sg13_lv_nmos w=8u l=1u ng=4
-xmrn drep rep vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmrn drep rep srn vss sg13_lv_nmos w=2u l=1u ng=1
+* always on, an eighth of xmen7 for the same source drop
+xmenrn srn vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * sink bias low-pass
 * 1.5 MOhm and 4 pF put the corner near 27 kHz, far below the loop crossover, because
@@ -70,20 +74,25 @@ xmcasn cas cas low vss sg13_lv_nmos w=0.5u l=10u ng=1
 xmcasl low low vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * equalize switch
-xeqn x eq y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xeqp x eqb y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* While clk is high y is shorted to cmp, so the comparator stage settles as a diode
+* and y starts each trial at the stage's own trip level instead of at x. A lone PMOS
+* is used because y never falls below about vdd - 0.45 V. Its gate sits above y when
+* off, so it leaks nothing from y into cmp, which is held at vss in normal mode. An
+* NMOS here leaks enough at ff and 105 C to move the closed-loop offset by most of a
+* code.
+xeqp cmp eqb y vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * comparator stage
-* A quarter of the output stage, on only while cal is high. The cascode holds the
-* drain of xm8 near the level of pgate, because the gate-drain capacitance of xm8
-* times the stage gain otherwise adds about 0.8 pF to y and slows the integration.
+* A quarter of the output stage, on only while cal is high. The cascode keeps the
+* gate-drain capacitance of xm8 from being multiplied by the stage gain onto y.
 xmen8 s8 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm8 d8 y s8 vdd sg13_lv_pmos w=16u l=0.5u ng=2
-xmc8 cmp low d8 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* Narrow, so d8 sits far enough above cmp for saturation while cmp rests at y.
+xmc8 cmp low d8 vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmc9 cmp cas d9 vss sg13_lv_nmos w=2u l=1u ng=1
-xm9 d9 g9 vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmon9 g9 cal sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmoff9 g9 calb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* source switch, a quarter of xmen7
+xm9 d9 sink s9 vss sg13_lv_nmos w=4u l=1u ng=2
+xmen9 s9 cal vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * trim DAC
 xdac vdd vss x y ibias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 molt_trim_dac
