@@ -22,8 +22,11 @@ xls drain pgate vdd vdd sg13_lv_pmos w=2.4u l=3u ng=1
 xlh pgate 0 cparasitic c=100f
 
 * trial inputs
-* -3.2 mV up to the edge at 2 us, then +0.05 mV, as the SAR moves the code there.
-vdiff inp vbe dc 0 pwl(0 -3.2m 2u -3.2m 2.001u 0.05m)
+* trial1 up to the edge at 2 us, then trial2, as the SAR moves the code there.
+.param trial1=-3.2m trial2=0.05m
+.param margin_uv=50
+bmargin margin 0 v={margin_uv*1e-6}
+vdiff inp vbe dc 0 pwl(0 {trial1} 2u {trial1} 2.001u {trial2})
 vinn inn vbe 0
 
 * clock and equalize
@@ -62,19 +65,61 @@ xload sample comp vdd 0 sg13g2_buf_1
 option method=gear reltol=1e-4
 save v(comp) v(cmp) v(xamp.y) v(xamp.x) v(vdd) v(tk)
 
-* decide two trials
+* comparator threshold
+* Each run holds one input for both trials, and the decision at 3 us splits
+* the range. comp high means the input lies below the threshold. Control
+* variables carry the bounds, because every run starts a new plot.
+set low = -0.5e-3
+set high = 0.5e-3
+let step = 0
+while step lt 10
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam trial1 = $middle
+  alterparam trial2 = $middle
+  reset
+  tran 2n 3u 0 5n
+  meas tran comp_mid find v(comp) at=2.999u
+  let vdd_half = v(vdd)[0]/2
+  set half = "$&vdd_half"
+  if comp_mid gt $half
+    set low = $middle
+  else
+    set high = $middle
+  end
+  let step = step + 1
+end
+let threshold = ($low + $high)/2
+let threshold_uv = threshold*1e6
+echo "threshold_uv = $&threshold_uv"
+
+* decide a small trial after a large one, both ways
+* The small trial lies margin_uv beyond the threshold.
+let margin = v(margin)[0]
+let above = threshold + margin
+let below = threshold - margin
+set above = "$&above"
+set below = "$&below"
+alterparam trial1 = -3.2e-3
+alterparam trial2 = $above
+reset
 tran 2n 3u 0 5n
 meas tran comp_1 find v(comp) at=1.999u
 meas tran comp_2 find v(comp) at=2.999u
-let half = v(vdd)[0]/2
-let decision_1 = comp_1 gt half
-let decision_2 = comp_2 gt half
-let comp_ok_1 = decision_1 eq 1
-let comp_ok_2 = decision_2 eq 0
-echo "decision_1 = $&decision_1"
-echo "decision_2 = $&decision_2"
+let comp_ok_1 = comp_1 gt $half
+let comp_ok_2 = comp_2 le $half
 echo "comp_ok_1 = $&comp_ok_1"
 echo "comp_ok_2 = $&comp_ok_2"
+alterparam trial1 = 3.2e-3
+alterparam trial2 = $below
+reset
+tran 2n 3u 0 5n
+meas tran comp_3 find v(comp) at=1.999u
+meas tran comp_4 find v(comp) at=2.999u
+let comp_ok_3 = comp_3 le $half
+let comp_ok_4 = comp_4 gt $half
+echo "comp_ok_3 = $&comp_ok_3"
+echo "comp_ok_4 = $&comp_ok_4"
 
 * find the balance at a few codes
 * eq is held low. The input that brings y to x is interpolated from two points
@@ -82,7 +127,6 @@ echo "comp_ok_2 = $&comp_ok_2"
 option reltol=1e-6
 let vdd_level = v(vdd)[0]
 set vh = $&vdd_level
-set half = $&half
 let level = -$vh
 alter @vclkoff[dc] = $&level
 foreach code 0 1 63 64 126 127

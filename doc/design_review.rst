@@ -37,16 +37,24 @@ and the item stands in ``signoff/pending``.
      - blocks temperature rows at 105 °C
      - The loop is opened by disabling the output stage with rail-driven
        switches, and the hold amplifier drives pgate at all times.
-     - ``sensor`` bench prints ``pgate_drift_mv`` at every run.
+     - ``sensor`` bench prints ``pgate_drift_mv``. In the last whole run it
+       was 1.5 to 2.0 mV at fast, 3.1 to 3.4 mV at typical and 6.6 to
+       7.6 mV at slow, against 10 mV.
    * - F3
      - With Cc removed, node y rests at a rail after a rejected trial and the
        next small trial is read wrong in 3 % to 5 % of samples.
      - costs residual_offset
-     - The SAR's eq output shorts y to x while clk is high. The first stage
-       integrates for 0.5 µs from balance and comp is sampled at the next
-       rising edge.
-     - ``comparator`` bench at typical (a −3.2 mV trial, then +0.05 mV) and
-       the ``residual_offset`` row.
+     - The SAR's eq output equalises y while clk is high, the first stage
+       integrates for 0.5 µs, and comp is sampled at the next rising edge.
+       As built, eq shorts y to the comparator's own output rather than to x
+       (see the design notes), so each trial starts at the comparator's trip
+       level.
+     - ``comparator`` bench: a ±3.2 mV trial, then a small trial beyond the
+       comparator's threshold by ``margin_uv``. At 50 µV the small trial reads
+       wrong at typical and slow (right at fast), at 100 µV and more it reads
+       right at both, so the comparator keeps 50 to 100 µV of memory. Open,
+       and listed. ``residual_offset`` row: 19 of 20 samples within 0.3 mV at
+       slow.
    * - F4
      - The trim step follows a PTAT unit current while the offset does not,
        so a part calibrated cold reads up to 2.4 °C off when hot.
@@ -60,27 +68,37 @@ and the item stands in ``signoff/pending``.
        1.6 times the amplifier's GBW and the planned margin shrinks.
      - costs phase_margin
      - GBW and Cc sized for a loop factor of 1.6.
-     - ``loop`` bench prints the crossover and the DC loop gain.
+     - ``loop`` bench: crossover 0.81 to 0.97 MHz, DC loop gain 46 to
+       48 dB, margin 79° to 84° over the corners at 0 and 105 °C.
    * - F6
      - A sink biased from pgate closes a positive loop through the output
        stage and costs 18° to 45° of margin.
      - costs phase_margin
      - The sink's bias is taken from a node that the amplifier does not
        drive, or low-passed.
-     - ``loop`` bench, see the design notes for the sink's bias.
+     - The sink's bias is low-passed at about 27 kHz. The ``loop`` bench also
+       measures the loop with the sink's gate held by a 1 F bench capacitor:
+       79.6° as built against 79.5° held at typical, so the path costs
+       nothing.
    * - F7
      - A start-up that senses va never fires at ff, 105 °C, because leakage
        holds va above the sense threshold.
      - costs startup
      - The start-up senses the core current with a PMOS on pgate at a tenth
        of Mp_a against a 50 nA sink.
-     - ``startup`` bench at every corner at 0 and 105 °C.
+     - ``startup`` bench at every corner at 0 and 105 °C: 11.6 to 27.0 µs
+       against 30 µs. With pgate held at vdd until 15 µs (``hold_us=15``) the
+       sensor starts in 20.4 to 33.4 µs from the ramp's start at slow and
+       fast; the fast, 0 °C case stopped with a time step too small in the
+       npn13G2 at zero current, which is listed.
    * - F8
      - At close, Cc kicks pgate. done rises before ptat_out settles.
      - costs margin
      - Cc is parked on low-impedance nodes during calibration, and done is
        asserted two cycles after close.
-     - ``sensor`` bench (ADC sample after done).
+     - ``sensor`` bench prints the pgate step at close (3.0 to 8.2 mV) and
+       the time for ptat_out to settle within 0.1 mV after close (0.6 to
+       2.3 µs). The ADC samples 6 µs after close.
    * - F9
      - Mp_out has the least headroom, and its mirror error reaches 0.2 % to
        0.5 % at ss, 1.08 V, 105 °C.
@@ -93,26 +111,32 @@ and the item stands in ``signoff/pending``.
      - costs temperature_error
      - The sensor bench models the ADC as a kit switch and a 2 pF cap_cmim
        from 0 V with a 2.5 µs track, and the interface states that time.
-     - ``sensor`` bench.
+     - ``sensor`` bench at typical, 27 °C with ``track_us`` of 0.5, 1, 2.5
+       and 45 µs (static): −24.1, −2.0, −0.06 and −0.06 °C.
    * - F11
      - The CPU count of a whole sign-off run left out faults and the model.
      - costs the 30-minute aim
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
-     - Timed sensor run in the design notes.
+     - One sensor run at slow took 58 s of CPU time, and a whole sign-off
+       run 402 s of simulation on 8 cores (design notes).
    * - F12
      - The comparator threshold error at ff and a truncating search add up
        to 1.3 °C.
      - costs margin
      - DC gain of at least 80 dB at every corner, and a half-step offset
        during the search so the code rounds.
-     - open for the corners. ``gain`` bench.
+     - ``gain`` bench: 70.2 to 72.6 dB at slow, 0 and 105 °C, so the 80 dB
+       target is not met (design notes) while the locked 60 dB is. The
+       half-step unit is built, and the search ends at the best code at
+       typical and slow and one code low at fast (+0.137 mV).
    * - F13
      - A DAC bit made with m= shares one mismatch draw, and the MSB is
        non-monotonic in about 30 % of samples.
      - costs residual_offset
      - Every bit is built from separate unit instances.
-     - ``residual_offset`` row.
+     - Every bit is built from separate unit instances in the trim DAC.
+       ``residual_offset`` row.
    * - S1
      - Threshold mismatch in the PMOS mirrors is neither calibrated nor
        tested. 1 mV between Mp_out and Mp_b moves the output by 1.4 %, or
@@ -132,11 +156,14 @@ and the item stands in ``signoff/pending``.
      - costs temperature_error
      - The rsil share was cut to 1.9 % of R1 (see the design notes), which
        cuts this term by three.
-     - open. Sensor runs with rsil and rppd at opposite limits.
+     - ``sensor`` bench at typical with ``skew=±1`` (rsil at one corner's
+       sheet resistance, rppd at the other's): −2.16 to +2.01 °C at 0 and
+       105 °C. Open at the slow and fast corners.
    * - S4
      - With cal = 1 the hold amplifier alone closes the loop, and no bench
        showed that loop stable.
      - costs residual_offset
      - The loop bench also injects at the hold amplifier's output with
        cal = 1 and reports the lower margin as ``phase_margin_deg``.
-     - ``loop`` bench.
+     - ``loop`` bench: 92° to 97° for the hold loop at every corner at 0 and
+       105 °C.
