@@ -77,7 +77,7 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 
 .control
 set num_threads=1
-tran 20n 46u uic
+tran 50n 46u uic
 
 * timing
 meas tran t_done when v(done)=0.6 rise=1

@@ -155,7 +155,9 @@ value is good to well under 1 µV at the end of the run.
 Run time
 --------
 
-One sensor run at slow, 0 °C took 58 s of CPU time (``/usr/bin/time`` around
-``signoff sim signoff/molt.toml sensor --corner slow --at temp=0 --samples 0``).
+One sensor run at slow, 0 °C took 57 s of CPU time (``/usr/bin/time`` around
+``signoff sim signoff/molt.toml sensor --corner slow --at temp=0 --samples 0``)
+with a 50 ns limit on the time step. A 20 ns limit took 66 s and moved the
+temperature error by 0.001 °C.
 A whole ``signoff run signoff/molt.toml`` took 402 s in the spec check and 78 s
 for the two planted faults on 8 cores.

@@ -88,9 +88,8 @@ and the item stands in ``signoff/pending``.
        of Mp_a against a 50 nA sink.
      - ``startup`` bench at every corner at 0 and 105 °C: 11.6 to 27.0 µs
        against 30 µs. With pgate held at vdd until 15 µs (``hold_us=15``) the
-       sensor starts in 20.4 to 33.4 µs from the ramp's start at slow and
-       fast; the fast, 0 °C case stopped with a time step too small in the
-       npn13G2 at zero current, which is listed.
+       sensor settles 5.4 to 18.4 µs after the release at slow and fast, 0
+       and 105 °C (20.4 to 33.4 µs from the ramp's start).
    * - F8
      - At close, Cc kicks pgate. done rises before ptat_out settles.
      - costs margin
@@ -118,7 +117,7 @@ and the item stands in ``signoff/pending``.
      - costs the 30-minute aim
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
-     - One sensor run at slow took 58 s of CPU time, and a whole sign-off
+     - One sensor run at slow took 57 s of CPU time, and a whole sign-off
        run 402 s of simulation on 8 cores (design notes).
    * - F12
      - The comparator threshold error at ff and a truncating search add up
