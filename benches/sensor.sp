@@ -77,7 +77,16 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 
 .control
 set num_threads=1
-tran 50n 46u uic
+* A 20 ns step limit: with 50 ns, three of the 20 mismatch samples at slow,
+* 0 C stopped during the supply ramp (design notes, time step too small).
+tran 20n 46u uic
+
+* A run that stopped early prints no figures, so that it reads as no value.
+let t_end = time[length(time)-1]
+if t_end lt 45.9e-6
+  echo "error: the transient stopped at $&t_end s; no figures printed"
+  quit 1
+end
 
 * timing
 meas tran t_done when v(done)=0.6 rise=1

@@ -51,6 +51,10 @@ xrf4 rf3 rf4 vss rppd w=0.5u l=480u
 xrf5 rf4 rf5 vss rppd w=0.5u l=480u
 xrf6 rf5 sink vss rppd w=0.5u l=480u
 xcf sink vss cap_cmim w=51.6u l=51.6u
+* Bypass the filter during calibration, because it is still settling when
+* reset is released. With the output stage off nothing closes the positive
+* path through the sink, and at close the capacitor holds the settled level.
+xbypass rep cal sink vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Miller capacitor
 * Only the y plate is switched. A switch at pgate (0.58 V at ss, 1.08 V) would need
