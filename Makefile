@@ -4,6 +4,8 @@ ROOT := $(CURDIR)
 CORNER ?= tt
 VDD ?=
 T ?=
+NPN_MISMATCH ?= 1
+RES_MISMATCH ?= 1
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sensor gain loop startup
@@ -24,18 +26,23 @@ bench: cosim
 	done; \
 	exit $$status
 
-# fixed-seed mismatch samples of the sensor bench
+# fixed-seed mismatch samples of the sensor bench (NPN_MISMATCH=0 or
+# RES_MISMATCH=0 turns that device type's mismatch off)
 mc: cosim
 	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
-	echo "== sensor, 20 mismatch samples, $$point"; \
-	signoff sim signoff/molt.toml sensor $$point --samples 20; \
+	for flag in "NPN_MISMATCH=$(NPN_MISMATCH)" "RES_MISMATCH=$(RES_MISMATCH)"; do \
+	  case "$${flag#*=}" in 0|1) ;; *) echo "error: $${flag%%=*} must be 0 or 1, not '$${flag#*=}'" >&2; exit 2;; esac; \
+	done; \
+	echo "== sensor, 20 mismatch samples, $$point, npn mismatch $(NPN_MISMATCH), resistor mismatch $(RES_MISMATCH)"; \
+	signoff sim signoff/molt.toml sensor $$point --at npn_mismatch=$(NPN_MISMATCH) --at res_mismatch=$(RES_MISMATCH) --samples 20; \
 	status=$$?; \
-	echo "== residual offset after calibration, each sample"; \
+	echo "== code, residual offset and temperature error after calibration, each sample"; \
 	for log in $$(ls build/signoff/molt.sim.sensor/spec/sensor/*sample*/run.log | sort -V); do \
 	  sample=$$(basename $$(dirname $$log)); \
 	  code=$$(sed -n 's/^code = //p' $$log); \
 	  offset=$$(sed -n 's/^offset_mv = //p' $$log); \
-	  echo "$$sample code $${code:-none} offset_mv $${offset:-none}"; \
+	  error=$$(sed -n 's/^temp_error_c = //p' $$log); \
+	  echo "$$sample code $${code:-none} offset_mv $${offset:-none} temp_error_c $${error:-none}"; \
 	done; \
 	exit $$status
 

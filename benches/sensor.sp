@@ -16,6 +16,16 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 .param rsh_rppd={260*(1-0.10*skew)}
 .endif
 .param forced=0
+
+* npn and resistor mismatch
+* npn_mismatch=0 turns the kit's npn13G2 area mismatch off (its mm_ok
+* parameter) and res_mismatch=0 that of rppd and rsil, while the others stay
+* on, to split the temperature error of the mismatch samples by device type.
+* The defaults keep the kit's models as they are.
+.param npn_mismatch=1
+.param res_mismatch=1
+.csparam npn_mm={npn_mismatch}
+.csparam res_mm={res_mismatch}
 .param fcode0=0 fcode1=0 fcode2=0 fcode3=0 fcode4=0 fcode5=0 fcode6=1
 
 * supply, 10 us ramp through the package and grid
@@ -77,6 +87,24 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 
 .control
 set num_threads=1
+* Only the kit's mismatch models draw an npn area (the others leave it at 0)
+* and know mm_ok, so the switches act in mismatch samples alone.
+let q1_area = @q.xdut.xcore.xq1.qnpn13g2[area]
+let mm_reset = 0
+if q1_area ne 0
+  if npn_mm eq 0
+    alterparam npn13g2 mm_ok=0
+    let mm_reset = 1
+  end
+  if res_mm eq 0
+    alterparam rppd mm_ok=0
+    alterparam rsil mm_ok=0
+    let mm_reset = 1
+  end
+end
+if mm_reset ne 0
+  reset
+end
 * A 20 ns step limit: with 50 ns, three of the 20 mismatch samples at slow,
 * 0 C stopped during the supply ramp (design notes, time step too small).
 tran 20n 46u uic
@@ -106,6 +134,8 @@ echo "vptat_v = $&v_sample"
 let die_temp_c = v(tk)[0]
 echo "die_temp_c = $&die_temp_c"
 echo "temp_error_c = $&temp_error_c"
+let temp_pass = abs(temp_error_c) le 2.5
+echo "temp_pass = $&temp_pass"
 
 * settling after close
 meas tran pgate_final find v(xdut.pgate) at=42.9e-6
