@@ -28,8 +28,9 @@ xr1a vb r1b vss rppd w=1u l=10u b=0
 xr1b r1b r1c vss rppd w=1u l=10u b=0
 xr1c r1c r1d vss rppd w=1u l=10u b=0
 xr1d r1d r1s vss rppd w=1u l=10u b=0
-* The rsil share (5.8 % of R1) gives R_out/R1 about -170 ppm/K, which cancels
-* the growth of the npn13G2 emitter ideality with temperature
+* The rsil share (1.9 % of R1) gives R_out/R1 a small negative temperature
+* coefficient, which cancels the growth of the npn13G2 emitter ideality with
+* temperature together with the mirror's output conductance (design notes)
 xr1s r1s ne vss rsil w=0.5u l=13.5u b=0
 
 * wire loads

@@ -22,7 +22,10 @@ xpkick kick sense vdd vdd sg13_lv_pmos w=0.3u l=1u
 xnkick kick sense vss vss sg13_lv_nmos w=0.3u l=1u
 
 * pgate pull-down, on only while the core current is low
-xnpull pgate kick vss vss sg13_lv_nmos w=1u l=0.5u
+* A gentle pull: the first 1u/0.5u device dragged pgate by 0.4 V in 30 ns
+* during the supply ramp, and the npn13G2 then stopped the simulation in
+* mismatch samples. 0.3u/2u starts the core as fast (startup bench).
+xnpull pgate kick vss vss sg13_lv_nmos w=0.3u l=2u
 
 xcsense sense vss cparasitic c=5f
 .ends molt_startup
