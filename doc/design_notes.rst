@@ -111,7 +111,8 @@ narrowed to 2 µm so that it stays saturated while cmp rests at y.
 
 After the change the search ends at the best code at typical and slow, and one
 code low at fast (+0.137 mV). 19 of 20 mismatch samples at slow meet 0.3 mV,
-which meets the row with no margin.
+which meets the row with no margin. The fast corner was fixed later (see the
+note on the sink filter).
 
 Sink switched at its gate
 -------------------------
@@ -140,7 +141,31 @@ it settles over tens of microseconds. At slow the sink node moves from 0.316 V
 at 30 µs to 0.338 V at 45 µs, against 0.340 V at the operating point, so
 calibration runs on a moving bias and the residual offset still drifts by about
 0.01 to 0.02 mV/µs at the end of the run. The start-up at slow, 0 °C takes
-27.0 µs against 30 µs for the same reason. This is open.
+27.0 µs against 30 µs for the same reason.
+
+The search also ended one code low at fast, 105 °C (+0.137 mV), and the
+``comparator`` bench read a trial 50 µV beyond the threshold wrong after a
+−3.2 mV trial at typical and slow: the sink bias was still moving between the
+two trials.
+
+Fix: an NMOS (1 µm by 0.13 µm) shorts the filter's output to the replica
+while cal is high. With the output stage off, no positive path runs through
+the sink then, and at close the 4 pF capacitor holds the settled level, so
+the filter keeps its job in normal mode. In the last whole ``signoff run`` the
+search ends at code 64 at typical and fast (residual −0.006 to −0.063 mV) and
+63 at slow (−0.030 to −0.058 mV) at every temperature. The ``comparator``
+bench now reads the 50 µV trial right after a ±3.2 mV trial at typical, slow
+and fast (``--at margin_uv=50``); at 25 µV it still reads wrong at slow, so
+the stage keeps between 25 and 50 µV of memory there. The start-up time at
+slow, 0 °C is unchanged (26.5 µs), so that figure is set by the ramp, not by
+the filter.
+
+The bypass costs a dip of pgate just after cal rises, when the filter's
+output meets the replica's level. The ``pgate_drift_mv`` figure, taken over
+the whole time cal is high, rose at slow from 6.6 to 7.6 mV to 7.1 to
+8.9 mV, and with rsil and rppd skewed (``skew=-1``) at slow, 105 °C it reads
+10.6 mV, its lowest point 0.17 µs after cal rises, against the 10 mV budget
+of finding F2. This is open.
 
 Residual offset taken from the transient
 ----------------------------------------
@@ -152,12 +177,78 @@ difference over 44 to 45 µs of the transient. The same sensor run at reltol
 1e-4 and at 1e-6 gave +0.21708 and +0.21711 mV at typical, so the transient
 value is good to well under 1 µV at the end of the run.
 
+Supply ramp stopped mismatch samples
+------------------------------------
+
+``make mc CORNER=ss VDD=1.08 T=0`` gave no value in 3 of 20 samples (5, 12
+and 20): ngspice stopped 8.1 to 8.9 µs into the supply ramp with a time step
+too small in one npn13G2 of the Q8 array, after the self-heating model
+received NaN. Turning the npn mismatch off did not help, so the kit's area
+draws were not the cause.
+
+Below about 0.9 V of supply the amplifier cannot regulate and lets pgate rise
+towards vdd, the start-up then pulls it down, and the cycle repeats until the
+ramp ends. The first pull-down (1 µm by 0.5 µm) dragged pgate by 0.4 V in
+30 ns, and the core's current surged at each pull. Both a 20 ns limit on the
+time step and a gentler pull-down (0.3 µm by 2 µm) let the stopped sample 5
+run to the end on its own. The product takes the gentler pull-down, which
+starts the sensor as fast (``startup`` bench: 11.7 to 26.5 µs against 11.6 to
+27.0 µs over the corners at 0 and 105 °C), and the bench takes the 20 ns
+limit. The stopped runs had printed ``offset_mv = 0``; the bench now prints
+no figures from a run that ends early and exits with an error.
+
+The npn13G2 mismatch model
+--------------------------
+
+In the last whole ``signoff run`` the 20 ``residual_offset`` samples at slow,
+0 °C, all within 0.3 mV of residual offset, read from −23.2 to +19.7 °C off
+(samples 5, 12 and 20: +9.1, +9.0 and +13.5 °C). The kit's
+mismatch model draws a 10 % sigma on the emitter area of every npn13G2, which
+moves ΔVbe by several percent; the architecture leaves this term to the model
+and binds no row to it. ``make mc`` takes ``NPN_MISMATCH=0`` and
+``RES_MISMATCH=0`` to turn the kit's npn or resistor mismatch off (the bench
+sets their ``mm_ok`` with ``alterparam`` and resets). Because the npn draws
+then use no random numbers, the MOS draws of a sample differ from those of
+the same sample with every mismatch on: sample 10 at slow, 0 °C ends at code
+27 with the npn mismatch off and at code 69 with it on.
+
+Mirror mismatch is not calibrated
+---------------------------------
+
+The search nulls the amplifier's offset, but a threshold difference between
+the core mirrors moves the PTAT current and the output gain directly. With
+MOS and resistor mismatch on and npn mismatch off, 20 samples at typical,
+105 °C read an rms error of 1.95 °C, worst −3.91 °C, and 3 of 20 lie outside
+±2.5 °C (row ``mirror_mismatch_yield`` of the last whole ``signoff run``:
+0.85 against 0.95). Before the pull-down was softened, ``make mc CORNER=tt
+T=105 NPN_MISMATCH=0 RES_MISMATCH=0`` gave an rms of 2.01 °C with the
+resistor mismatch off as well, so the MOS mirrors set it, and ``make mc
+CORNER=ss VDD=1.08 T=0 NPN_MISMATCH=0`` gave rms 1.90 °C with 5 of 20
+outside.
+
+The estimate agrees: the kit gives the PMOS a threshold sigma of
+2.2 mV·µm/√(W·L), 0.37 mV per pair of 72 µm² devices. At gm/Id near 14 /V
+that is a 0.52 % current error, which moves the output by 0.52 % (Mp_out
+against Mp_b) and by 0.25 % (Mp_a against Mp_b, through ln 8), 2.2 °C at
+378 K together. The residual offset after calibration adds up to 1 °C: a
+0.15 mV residual is 0.26 % of ΔVbe at 105 °C.
+
+Attempt 1, not kept: Mp_a, Mp_b, Mp_bias, Mp_out at 48 µm by 9 µm (six times
+the area) and the start-up sense at 4.8 µm by 9 µm. The rms at typical,
+105 °C fell to about 1.2 °C with 2 of the 18 finished samples outside
+±2.5 °C (two stopped in the supply ramp before the pull-down was softened),
+the lowest phase margin fell from 79° to 63° (fast, 0 °C), and the longer
+channel removed most of the mirror's output-conductance error that the rsil
+share was sized against, so the typical line tilted from −1.65 °C at 0 °C to
++0.16 °C at 105 °C and the rsil skew reached −2.7 °C. Meeting the row needs
+the larger mirrors with a new rsil share and slope fit, and a smaller
+residual offset; this stays open as ``mirror_mismatch_yield``.
+
 Run time
 --------
 
-One sensor run at slow, 0 °C took 57 s of CPU time (``/usr/bin/time`` around
-``signoff sim signoff/molt.toml sensor --corner slow --at temp=0 --samples 0``)
-with a 50 ns limit on the time step. A 20 ns limit took 66 s and moved the
-temperature error by 0.001 °C.
-A whole ``signoff run signoff/molt.toml`` took 402 s in the spec check and 78 s
-for the two planted faults on 8 cores.
+One sensor run at slow, 0 °C took 38 s of CPU time with the 20 ns step limit
+and the filter bypass (``/usr/bin/time`` around ``signoff sim
+signoff/molt.toml sensor --corner slow --at temp=0 --at vdd=1.08 --samples
+0``). Earlier, with the filter settling during calibration, the same run took
+57 s with a 50 ns limit and 66 s with a 20 ns one.

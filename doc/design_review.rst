@@ -9,7 +9,9 @@ for any of them.
 
 The last column names the bench or run that covers each finding and what it
 showed. Where that column says *open*, the covering run has not been made yet
-and the item stands in ``signoff/pending``.
+or has not met its aim, and the item stands in ``signoff/pending``. Figures
+marked *last whole run* come from the last whole ``signoff run
+signoff/molt.toml`` on the schematic; no block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +39,11 @@ and the item stands in ``signoff/pending``.
      - blocks temperature rows at 105 °C
      - The loop is opened by disabling the output stage with rail-driven
        switches, and the hold amplifier drives pgate at all times.
-     - ``sensor`` bench prints ``pgate_drift_mv``. In the last whole run it
-       was 1.5 to 2.0 mV at fast, 3.1 to 3.4 mV at typical and 6.6 to
-       7.6 mV at slow, against 10 mV.
+     - ``sensor`` bench prints ``pgate_drift_mv`` over the whole time cal is
+       high. Last whole run: 1.5 to 1.6 mV at fast, 3.3 to 3.6 mV at typical
+       and 7.1 to 8.9 mV at slow, against 10 mV. With rsil and rppd skewed
+       (``skew=-1``) at slow, 105 °C a dip just after cal rises reaches
+       10.6 mV; open and listed.
    * - F3
      - With Cc removed, node y rests at a rail after a rejected trial and the
        next small trial is read wrong in 3 % to 5 % of samples.
@@ -51,10 +55,9 @@ and the item stands in ``signoff/pending``.
        level.
      - ``comparator`` bench: a ±3.2 mV trial, then a small trial beyond the
        comparator's threshold by ``margin_uv``. At 50 µV the small trial reads
-       wrong at typical and slow (right at fast), at 100 µV and more it reads
-       right at both, so the comparator keeps 50 to 100 µV of memory. Open,
-       and listed. ``residual_offset`` row: 19 of 20 samples within 0.3 mV at
-       slow.
+       right at typical, slow and fast; at 25 µV it reads wrong at slow, so
+       the stage keeps 25 to 50 µV of memory there. ``residual_offset`` row,
+       last whole run: 20 of 20 samples within 0.3 mV at slow.
    * - F4
      - The trim step follows a PTAT unit current while the offset does not,
        so a part calibrated cold reads up to 2.4 °C off when hot.
@@ -76,28 +79,31 @@ and the item stands in ``signoff/pending``.
      - costs phase_margin
      - The sink's bias is taken from a node that the amplifier does not
        drive, or low-passed.
-     - The sink's bias is low-passed at about 27 kHz. The ``loop`` bench also
-       measures the loop with the sink's gate held by a 1 F bench capacitor:
-       79.6° as built against 79.5° held at typical, so the path costs
-       nothing.
+     - The sink's bias is low-passed at about 27 kHz, and the filter is
+       bypassed while cal is high so that it is settled at close (design
+       notes). The ``loop`` bench also measures the loop with the sink's gate
+       held by a 1 F bench capacitor: within 0.1° of the loop as built at
+       every corner at 0 and 105 °C (79.6° against 79.6° at typical, 0 °C),
+       so the path costs nothing.
    * - F7
      - A start-up that senses va never fires at ff, 105 °C, because leakage
        holds va above the sense threshold.
      - costs startup
      - The start-up senses the core current with a PMOS on pgate at a tenth
        of Mp_a against a 50 nA sink.
-     - ``startup`` bench at every corner at 0 and 105 °C: 11.6 to 27.0 µs
-       against 30 µs. With pgate held at vdd until 15 µs (``hold_us=15``) the
-       sensor settles 5.4 to 18.4 µs after the release at slow and fast, 0
-       and 105 °C (20.4 to 33.4 µs from the ramp's start).
+     - ``startup`` bench at every corner at 0 and 105 °C, last whole run:
+       11.7 to 26.5 µs against 30 µs. With pgate held at vdd until 15 µs
+       (``hold_us=15``) the sensor settles 5.5 to 16.8 µs after the release
+       at slow and fast, 0 and 105 °C (20.5 to 31.8 µs from the ramp's
+       start).
    * - F8
      - At close, Cc kicks pgate. done rises before ptat_out settles.
      - costs margin
      - Cc is parked on low-impedance nodes during calibration, and done is
        asserted two cycles after close.
-     - ``sensor`` bench prints the pgate step at close (3.0 to 8.2 mV) and
-       the time for ptat_out to settle within 0.1 mV after close (0.6 to
-       2.3 µs). The ADC samples 6 µs after close.
+     - ``sensor`` bench prints the pgate step at close (3.0 to 4.8 mV in the
+       last whole run) and the time for ptat_out to settle within 0.1 mV
+       after close (0.6 to 1.5 µs). The ADC samples 6 µs after close.
    * - F9
      - Mp_out has the least headroom, and its mirror error reaches 0.2 % to
        0.5 % at ss, 1.08 V, 105 °C.
@@ -117,18 +123,20 @@ and the item stands in ``signoff/pending``.
      - costs the 30-minute aim
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
-     - One sensor run at slow took 57 s of CPU time, and a whole sign-off
-       run 402 s of simulation on 8 cores (design notes).
+     - One sensor run at slow took 38 s of CPU time, and the last whole
+       sign-off run 390 s of simulation and 36 s of faults on 8 cores
+       (7.1 minutes in all).
    * - F12
      - The comparator threshold error at ff and a truncating search add up
        to 1.3 °C.
      - costs margin
      - DC gain of at least 80 dB at every corner, and a half-step offset
        during the search so the code rounds.
-     - ``gain`` bench: 70.2 to 72.6 dB at slow, 0 and 105 °C, so the 80 dB
+     - ``gain`` bench: 70.2 to 72.5 dB at slow, 0 and 105 °C, so the 80 dB
        target is not met (design notes) while the locked 60 dB is. The
-       half-step unit is built, and the search ends at the best code at
-       typical and slow and one code low at fast (+0.137 mV).
+       half-step unit is built. Last whole run: the residual offset is
+       −0.006 to −0.009 mV at fast, −0.056 to −0.063 mV at typical and
+       −0.031 to −0.058 mV at slow.
    * - F13
      - A DAC bit made with m= shares one mismatch draw, and the MSB is
        non-monotonic in about 30 % of samples.
@@ -143,7 +151,11 @@ and the item stands in ``signoff/pending``.
      - costs temperature_error in production
      - Mirror devices of 72 µm² each (about 0.26 mV of Vth mismatch per
        pair), counted in C(pgate).
-     - open. A seeded run with MOS mismatch on and npn mismatch off.
+     - Row ``mirror_mismatch_yield`` of the project's configuration: 20
+       samples at typical, 105 °C with npn mismatch off must read within
+       ±2.5 °C in 19. Last whole run: 17 of 20 (rms 1.95 °C, worst
+       −3.91 °C), so the case holds. Open and listed; one attempt with six
+       times the mirror area is in the design notes.
    * - S2
      - No run calibrates at one temperature and reads at another.
      - blocks the main figure in use
@@ -155,14 +167,16 @@ and the item stands in ``signoff/pending``.
      - costs temperature_error
      - The rsil share was cut to 1.9 % of R1 (see the design notes), which
        cuts this term by three.
-     - ``sensor`` bench at typical with ``skew=±1`` (rsil at one corner's
-       sheet resistance, rppd at the other's): −2.16 to +2.01 °C at 0 and
-       105 °C. Open at the slow and fast corners.
+     - Row ``resistor_skew_error`` of the project's configuration: the
+       ``sensor`` bench with ``skew=±1`` (rsil at one corner's sheet
+       resistance, rppd at the other's) at every corner at 0 and 105 °C.
+       Last whole run: −1.79 to +2.33 °C against ±2.5 °C, met.
    * - S4
      - With cal = 1 the hold amplifier alone closes the loop, and no bench
        showed that loop stable.
      - costs residual_offset
      - The loop bench also injects at the hold amplifier's output with
        cal = 1 and reports the lower margin as ``phase_margin_deg``.
-     - ``loop`` bench: 92° to 97° for the hold loop at every corner at 0 and
-       105 °C.
+     - ``loop`` bench, last whole run: 92° to 97° for the hold loop at
+       every corner at 0 and 105 °C, against 79° to 84° for the normal
+       loop.

@@ -10,6 +10,7 @@ import sys
 ZERO_CELSIUS = 273.15
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 REQUIRED_TEMPS = (0.0, 27.0, 55.0, 80.0, 105.0)
+PLAIN_RUN = re.compile(r"^typical_temp_-?[0-9.]+$")
 
 
 class FitError(Exception):
@@ -64,8 +65,10 @@ def main(argv=None):
     parser.add_argument("--name", default="", help="the run's name, written into the output")
     args = parser.parse_args(argv)
 
-    # read every typical run
-    logs = sorted(args.runs.glob("typical*/run.log"))
+    # read the plain typical runs: a run with another bench parameter set
+    # (a resistor skew, a mismatch switch) has it in its folder's name
+    logs = sorted(log for log in args.runs.glob("typical_temp_*/run.log")
+                  if PLAIN_RUN.match(log.parent.name))
     print(f"fit_slope: reading {len(logs)} runs under {args.runs}")
     try:
         points = [read_run(log.read_text(), log) for log in logs]

@@ -67,6 +67,12 @@ class FitSlopeTest(unittest.TestCase):
             output = root / "slope.inc"
             self.assertEqual(fit_slope.main([str(root), "--output", str(output), "--name", "test"]), 0)
             self.assertIn(".param slope_v_per_k=1.700000e-03", output.read_text())
+            # a run with another bench parameter is not part of the fit
+            skewed = root / "typical_skew_1_temp_55"
+            skewed.mkdir()
+            (skewed / "run.log").write_text(log_text(55, 1.8e-3 * (55 + 273.15)))
+            self.assertEqual(fit_slope.main([str(root), "--output", str(output), "--name", "test"]), 0)
+            self.assertIn(".param slope_v_per_k=1.700000e-03", output.read_text())
             (root / "typical_temp_55" / "run.log").write_text("ngspice: Error\n")
             self.assertEqual(fit_slope.main([str(root), "--output", str(output)]), 1)
 

@@ -33,32 +33,38 @@ the core biased while the loop is open.
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
 on the schematic (the amplifier is not drawn yet, so no figure comes from an
-extracted layout). Temperature rows run at 0, 27, 55, 80 and 105 °C. The
-corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and
-npn13G2 wcs) and fast (ff, 1.32 V, 105 °C, passives and npn13G2 bcs).
+extracted layout, and the model is not built yet). Temperature rows run at 0,
+27, 55, 80 and 105 °C. The corners are typical (tt, 1.2 V, 27 °C), slow (ss,
+1.08 V, 0 °C, passives and npn13G2 wcs) and fast (ff, 1.32 V, 105 °C, passives
+and npn13G2 bcs). The last two rows are the project's own, from the second
+review of the plan (the design review, cases S3 and S1).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, typical | ±2.5 °C | −0.48 to +0.47 °C | typical | schematic | met |
-| Temperature error, every corner | ±2.5 °C | −1.19 to +1.70 °C | slow, 0 °C worst | schematic | met |
-| Temperature error, stretch | ±1.0 °C | 5 of 15 points outside | slow, 0 °C worst | schematic | missed (stretch) |
-| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.35 | slow | schematic | missed, pending |
+| Temperature error, typical | ±2.5 °C | −0.14 to +0.20 °C | typical | schematic | met |
+| Temperature error, every corner | ±2.5 °C | −0.54 to +1.32 °C | slow, 0 °C worst | schematic | met |
+| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.32 °C) | slow, 0 °C | schematic | missed (stretch) |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | slow | schematic | met |
 | Calibration time | ≤ 20 µs | 12.5 µs | every corner | schematic | met |
 | Amplifier DC gain | ≥ 60 dB | 70.2 dB | slow, 105 °C | schematic | met |
 | Loop phase margin | ≥ 55° | 79.0° | fast, 0 °C | schematic | met |
-| Start-up from a 10 µs ramp | ≤ 30 µs | 27.0 µs | slow, 0 °C | schematic | met |
-| Supply current | ≤ 60 µA | 42.9 µA | typical | schematic | met |
+| Start-up from a 10 µs ramp | ≤ 30 µs | 26.5 µs | slow, 0 °C | schematic | met |
+| Supply current | ≤ 60 µA | 43.2 µA | typical | schematic | met |
 | Model agreement | ≤ 0.3 °C | not built | | model | pending |
 | SAR logic bench failures | 0 | 0 | Icarus | logic | met |
 | SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
 | SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
 | SAR hold slack, 5 % derate | ≥ 0 ns | 0.175 ns | slow and fast Liberty | routed | met |
 | SAR route violations | 0 | 0 | | routed | met |
+| Temperature error, rsil and rppd skewed | ±2.5 °C | −1.79 to +2.33 °C | slow, 105 °C worst | schematic | met |
+| Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 0.85 (17 of 20) | typical, 105 °C | schematic | missed, pending |
 
 The phase margin is the lower of the normal loop and the hold loop that runs
-during calibration. The slope constant S = 1.643421 mV/K was fitted through
+during calibration. The slope constant S = 1.635538 mV/K was fitted through
 0 K to the typical schematic runs by `make slope` and is used unchanged at every
-corner and in every sample.
+corner and in every sample. The kit's npn13G2 mismatch model draws a 10 %
+area spread for every device, so the residual-offset samples read up to
+23 °C off; as the architecture sets out, no row binds that term.
 
 ## Getting started
 
@@ -75,7 +81,7 @@ unknown corner, or a supply or temperature outside them, stops with an error.
 | Command | What it does |
 |---|---|
 | `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point (CORNER is tt, ss or ff) |
-| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples, with the residual offsets |
+| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples, with each code, residual offset and temperature error; `NPN_MISMATCH=0` or `RES_MISMATCH=0` turns that device type's mismatch off |
 | `make slope` | refits the slope constant S from the typical runs into `benches/slope.inc` |
 | `make cosim` | builds the SAR's co-simulation library with Verilator (`ngspice vlnggen`) |
 | `make logic` | the SAR's self-checking bench and reset test in Icarus |
