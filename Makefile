@@ -7,7 +7,8 @@ T ?=
 NPN_MISMATCH ?= 1
 RES_MISMATCH ?= 1
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration in signoff/; a limits file is included by one and is not a configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sensor gain loop startup
 
 include mk/cosim.mk

@@ -41,8 +41,8 @@ review of the plan (the design review, cases S3 and S1).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, typical | ±2.5 °C | −0.14 to +0.20 °C | typical | schematic | met |
-| Temperature error, every corner | ±2.5 °C | −0.54 to +1.32 °C | slow, 0 °C worst | schematic | met |
+| Temperature error, typical | ±2.5 °C | −0.13 to +0.20 °C | typical | schematic | met |
+| Temperature error, every corner | ±2.5 °C | −0.53 to +1.32 °C | slow, 0 °C worst | schematic | met |
 | Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.32 °C) | slow, 0 °C | schematic | missed (stretch) |
 | Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | slow | schematic | met |
 | Calibration time | ≤ 20 µs | 12.5 µs | every corner | schematic | met |
