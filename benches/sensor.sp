@@ -105,8 +105,10 @@ end
 if mm_reset ne 0
   reset
 end
-* A 20 ns step limit: with 50 ns, three of the 20 mismatch samples at slow,
-* 0 C stopped during the supply ramp (design notes, time step too small).
+* A 20 ns step limit. With 50 ns and the first, harder start-up pull-down,
+* three of the 20 mismatch samples at slow, 0 C stopped during the supply
+* ramp (design notes); the softer pull-down fixed the cause, and the limit is
+* kept as margin at 38 s of CPU time for a run at slow.
 tran 20n 46u uic
 
 * A run that stopped early prints no figures, so that it reads as no value.
