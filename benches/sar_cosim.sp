@@ -3,7 +3,7 @@ MOLT SAR co-simulation with a behavioural comparator
 * Run from the project root after make cosim, because the library path below
 * is relative (ngspice -b benches/sar_cosim.sp).
 
-* Offsets, one for each 20 us calibration
+* Offsets, one for each calibration
 .param offset1 = -7.0m
 .param offset2 = -3.17m
 .param offset3 = -0.02m
@@ -16,29 +16,37 @@ MOLT SAR co-simulation with a behavioural comparator
 .param vdd = 1.2
 .param unit = 0.05m
 
-* Supply, clock and reset
-* rst_n is released at 2 us and pulsed low again 0.2 us into every later
-* 20 us calibration. All calibrations run in one transient with one SAR
-* instance, because the library stays loaded across alterparam and reset and
-* the Verilator shim keeps one output table for every instance, so a second
-* run can start with stuck outputs.
+* Supply, clock, reset and ready
+* The first calibration is a power-up: ready rises at 1.2 us under rst_n,
+* which is released at 22 us. The next six are 20 us each from 40 us, with
+* rst_n low for the first 2 us and ready high. In the last, from 160 us,
+* ready drops under rst_n and rises 3.2 us after rst_n is released. All
+* calibrations run in one transient with one SAR instance, because the
+* library stays loaded across alterparam and reset and the Verilator shim
+* keeps one output table for every instance, so a second run can start with
+* stuck outputs.
 vsupply vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 vclock clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-vreset rst_n 0 pulse(0 {vdd} 2u 5n 5n 18.195u 20u)
-voffset offset 0 pwl(0 {offset1} 21u {offset1} 21.001u {offset2} 41u {offset2} 41.001u {offset3}
-+ 61u {offset3} 61.001u {offset4} 81u {offset4} 81.001u {offset5} 101u {offset5} 101.001u {offset6}
-+ 121u {offset6} 121.001u {offset7} 141u {offset7} 141.001u {offset8})
+vreset rst_n 0 pwl(0 0 22u 0 22.005u {vdd}
++ 40.2u {vdd} 40.205u 0 42u 0 42.005u {vdd} 60.2u {vdd} 60.205u 0 62u 0 62.005u {vdd}
++ 80.2u {vdd} 80.205u 0 82u 0 82.005u {vdd} 100.2u {vdd} 100.205u 0 102u 0 102.005u {vdd}
++ 120.2u {vdd} 120.205u 0 122u 0 122.005u {vdd} 140.2u {vdd} 140.205u 0 142u 0 142.005u {vdd}
++ 160.2u {vdd} 160.205u 0 162u 0 162.005u {vdd})
+vready ready 0 pwl(0 0 1.2u 0 1.205u {vdd} 160.7u {vdd} 160.705u 0 165.2u 0 165.205u {vdd})
+voffset offset 0 pwl(0 {offset1} 41u {offset1} 41.001u {offset2} 61u {offset2} 61.001u {offset3}
++ 81u {offset3} 81.001u {offset4} 101u {offset4} 101.001u {offset5} 121u {offset5} 121.001u {offset6}
++ 141u {offset6} 141.001u {offset7} 161u {offset7} 161.001u {offset8})
 
 * Bridges and the co-simulated SAR
-* d_cosim takes vector bits from the MSB, so the node lists are din[2:0] and
+* d_cosim takes vector bits from the MSB, so the node lists are din[3:0] and
 * dout[9:0] of molt_sar_cosim.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 .model sar_logic d_cosim simulation="build/cosim/molt_sar_cosim.so" delay=1n
 
-ain [comp rst_n clk] [comp_d rst_n_d clk_d] to_digital
-asar [comp_d rst_n_d clk_d] [done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_logic
+ain [ready comp rst_n clk] [ready_d comp_d rst_n_d clk_d] to_digital
+asar [ready_d comp_d rst_n_d clk_d] [done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_logic
 aout [done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [done equalize cal trim6 trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
@@ -54,8 +62,8 @@ bcomp comp 0 v = ((2*v(code) - 127 - 1)*{unit} < v(offset)) ? v(vdd) : 0
 
 .control
 set num_threads=1
-save vdd clk rst_n half offset comp code cal equalize done
-tran 10n 160u
+save vdd clk rst_n ready half offset comp code cal equalize done
+tran 10n 190u
 
 * Check that reset acts before the first clock edge
 let failures = 0
@@ -71,17 +79,23 @@ echo
 let eq_level = v(equalize)/v(vdd)
 let eq_clock_low_level = eq_level*(1 - v(clk)/v(vdd))
 let controls = v(cal) + v(equalize) + v(done)
+
+* Calibration windows
+* Cycles are counted from rst_n release, except in the last window, where
+* they are counted from the clock edge before cal rises.
+compose window_starts values 0 40u 60u 80u 100u 120u 140u 160u
+compose window_stops values 39.9u 59.9u 79.9u 99.9u 119.9u 139.9u 159.9u 189.9u
+let late_window = 7
 let index = 0
 
 while index lt 8
-  let start = index*20u
-  let stop = start + 19.9u
-  let reset_time = start + 1.9u
-  let first_trial_time = start + 4.8u
-  let final_time = start + 19.5u
+  let start = window_starts[index]
+  let stop = window_stops[index]
+  let final_time = stop - 0.4u
 
   * Mark every measure so that one that fails is caught
   let release = -1
+  let ready_rise = -1
   let cal_rise = -1
   let cal_fall = -1
   let eq_rise = -1
@@ -102,9 +116,6 @@ while index lt 8
   meas tran eq_fall when v(equalize)=v(half) fall=7 from=$&start to=$&stop
   meas tran done_rise when v(done)=v(half) rise=1 from=$&start to=$&stop
   meas tran offset_value find v(offset) at=$&final_time
-  meas tran reset_code find v(code) at=$&reset_time
-  meas tran reset_controls find controls at=$&reset_time
-  meas tran first_trial find v(code) at=$&first_trial_time
   meas tran final_code find v(code) at=$&final_time
   meas tran eq_high integ eq_level from=$&start to=$&stop
   meas tran eq_while_clk_low integ eq_clock_low_level from=$&start to=$&stop
@@ -117,22 +128,59 @@ while index lt 8
     echo "missing edge: release $&release cal $&cal_rise $&cal_fall eq $&eq_rise $&eq_fall done $&done_rise"
     let okay = 0
   else
-    let cal_time_us = (done_rise - release)/1u
-    let cal_rise_cycle = floor((cal_rise - release)/1u + 0.5)
-    let cal_fall_cycle = floor((cal_fall - release)/1u + 0.5)
-    let eq_first_cycle = floor((eq_rise - release)/1u + 0.5)
-    let eq_last_cycle = floor((eq_fall - release)/1u + 0.5)
-    let done_cycle = floor((done_rise - release)/1u + 0.5)
+    let reference = release
+    if index eq late_window
+      let reference = floor((cal_rise - 0.5u)/1u)*1u
+
+      * Check that the sequence waited for ready after rst_n
+      meas tran ready_rise when v(ready)=v(half) rise=1 from=$&start to=$&stop
+      let wait_end = cal_rise - 0.1u
+      let wait_code_swing = -1
+      let wait_controls = -1
+      meas tran wait_code_swing pp v(code) from=$&release to=$&wait_end
+      meas tran wait_controls max controls from=$&release to=$&wait_end
+      if ready_rise lt 0 or wait_code_swing lt 0 or wait_controls lt 0
+        echo "missing ready measure"
+        let okay = 0
+      else
+        let ready_after_release_us = (ready_rise - release)/1u
+        let ready_to_cal_edges = floor((cal_rise - 0.5u)/1u) - floor((ready_rise - 0.5u)/1u)
+        echo "ready_after_release_us = $&ready_after_release_us"
+        echo "ready_to_cal_edges = $&ready_to_cal_edges"
+        if ready_after_release_us le 0 or ready_to_cal_edges lt 3
+          echo "the search did not wait for ready"
+          let okay = 0
+        end
+        if wait_code_swing gt 1m or wait_controls gt 1m
+          echo "the SAR moved before ready"
+          let okay = 0
+        end
+      end
+    end
+
+    let cal_time_us = (done_rise - reference)/1u
+    let cal_rise_cycle = floor((cal_rise - reference)/1u + 0.5)
+    let cal_fall_cycle = floor((cal_fall - reference)/1u + 0.5)
+    let eq_first_cycle = floor((eq_rise - reference)/1u + 0.5)
+    let eq_last_cycle = floor((eq_fall - reference)/1u + 0.5)
+    let done_cycle = floor((done_rise - reference)/1u + 0.5)
     echo "cal_time_us = $&cal_time_us"
     echo "cal_rise_cycle = $&cal_rise_cycle"
     echo "cal_fall_cycle = $&cal_fall_cycle"
     echo "eq_first_cycle = $&eq_first_cycle"
     echo "eq_last_cycle = $&eq_last_cycle"
     echo "done_cycle = $&done_cycle"
-    if cal_rise_cycle ne 1 or cal_fall_cycle ne 10 or eq_first_cycle ne 3 or eq_last_cycle ne 9 or done_cycle ne 13
+    if cal_rise_cycle ne 1 or cal_fall_cycle ne 10 or eq_first_cycle ne 3 or eq_last_cycle ne 9 or done_cycle ne 12
       echo "wrong cycle"
       let okay = 0
     end
+
+    * Read the reset code and the first trial
+    let reset_time = reference - 0.1u
+    let first_trial_time = reference + 2.8u
+    meas tran reset_code find v(code) at=$&reset_time
+    meas tran reset_controls find controls at=$&reset_time
+    meas tran first_trial find v(code) at=$&first_trial_time
 
     * Check that nothing toggles after done
     let quiet_start = done_rise + 10n

@@ -17,9 +17,9 @@ cosim: $(COSIM_LIBRARY)
 # .sv files, so a .v file that includes the sources is compiled as
 # SystemVerilog (-sv). ngspice exits 0 even when Verilator fails, so the
 # library is removed first and its presence is the pass criterion.
-# Verilator starts every signal at 0, so an rst_n held low from time 0 makes
-# no falling edge. --x-initial-edge supplies that edge, which applies the
-# asynchronous reset before the first clock edge.
+# Verilator starts every signal at 0, so an rst_n or ready held low from
+# time 0 makes no falling edge. --x-initial-edge supplies that edge, which
+# applies both asynchronous resets before the first clock edge.
 $(COSIM_LIBRARY): $(COSIM_SOURCES) $(ROOT)/mk/cosim.mk
 	@echo "cosim: cleaning $(COSIM_DIR)"
 	rm -rf $(COSIM_DIR)

@@ -3,6 +3,7 @@
 module molt_sar (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       ready,
     input  logic       comp,
     output logic [6:0] trim,
     output logic       cal,
@@ -10,22 +11,51 @@ module molt_sar (
     output logic       done
 );
 
-    // Sequence, in rising edges of clk after reset release
+    // Wait after ready before the search, in clk cycles
+    // Tune against the core's start-up at the slow corner.
+    localparam int SettleCycles = 8;
+    localparam int SettleWidth  = $clog2(SettleCycles + 1);
+    localparam logic [SettleWidth-1:0] SettleFull = SettleWidth'(SettleCycles);
+
+    // Sequence, in rising edges of clk after reset release or core_up rising
     localparam logic [3:0] CalStart    = 4'd1;
     localparam logic [3:0] SearchStart = 4'd3;
     localparam logic [3:0] SearchEnd   = 4'd10;
-    localparam logic [3:0] DoneCycle   = 4'd13;
+    localparam logic [3:0] DoneCycle   = 4'd12;
 
     localparam logic [6:0] MidCode = 7'b1000000;
 
-    logic [3:0] cycle;
-    logic [3:0] next_cycle;
-    logic [6:0] trial;
-    logic       searching;
-    logic       equalize_enable;
+    logic [1:0]             ready_sync;
+    logic [SettleWidth-1:0] settle_count;
+    logic                   core_up;
+    logic [3:0]             cycle;
+    logic [3:0]             next_cycle;
+    logic [6:0]             trial;
+    logic                   searching;
+    logic                   equalize_enable;
+    logic                   equalize_allowed;
+
+    // Synchronise ready and count the settle time
+    // ready is only ever a reset here, so a drop clears the count at once
+    // and the release reaches the counter through both flops. rst_n leaves
+    // the count alone, so a later reset does not wait again.
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready) begin
+            ready_sync   <= 2'b00;
+            settle_count <= '0;
+        end else begin
+            ready_sync <= {ready_sync[0], 1'b1};
+            if (ready_sync[1] && settle_count != SettleFull) begin
+                settle_count <= settle_count + 1'b1;
+            end
+        end
+    end
+
+    assign core_up = (settle_count == SettleFull);
 
     // Count cycles, then hold so nothing toggles after done
-    assign next_cycle = (cycle == DoneCycle) ? cycle : cycle + 4'd1;
+    assign next_cycle = !core_up              ? 4'd0 :
+                        (cycle == DoneCycle)  ? cycle : cycle + 4'd1;
     assign searching  = (cycle >= SearchStart) && (cycle < SearchEnd);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -47,6 +77,9 @@ module molt_sar (
         if (!rst_n) begin
             trim  <= MidCode;
             trial <= MidCode;
+        end else if (!core_up) begin
+            trim  <= MidCode;
+            trial <= MidCode;
         end else if (searching) begin
             trim  <= (comp ? trim : trim & ~trial) | (trial >> 1);
             trial <= trial >> 1;
@@ -65,6 +98,18 @@ module molt_sar (
         end
     end
 
-    assign eq = clk & equalize_enable;
+    // End eq at once when ready drops
+    // The rest of the sequence only sees the drop at the next rising edge, so
+    // without this flop one more eq pulse could follow with the loop already
+    // closed. It is set again on a falling edge to keep clean edges on eq.
+    always_ff @(negedge clk or negedge ready) begin
+        if (!ready) begin
+            equalize_allowed <= 1'b0;
+        end else begin
+            equalize_allowed <= 1'b1;
+        end
+    end
+
+    assign eq = clk & equalize_enable & equalize_allowed;
 
 endmodule

@@ -2,9 +2,9 @@
 
 // Keep one input and one output vector, because vlnggen reorders scalar
 // ports. Note that d_cosim lists vector bits from the MSB, so a deck connects
-// [comp rst_n clk] and [done eq cal trim6 ... trim0].
+// [ready comp rst_n clk] and [done eq cal trim6 ... trim0].
 module molt_sar_cosim (
-    input  logic [2:0] din,
+    input  logic [3:0] din,
     output logic [9:0] dout
 );
 
@@ -12,6 +12,7 @@ module molt_sar_cosim (
         .clk   (din[0]),
         .rst_n (din[1]),
         .comp  (din[2]),
+        .ready (din[3]),
         .trim  (dout[6:0]),
         .cal   (dout[7]),
         .eq    (dout[8]),

@@ -8,20 +8,33 @@ module molt_sar_tb;
     localparam int Unit        = 50;
     localparam int LastCycle   = 16;
     localparam int ReportLimit = 40;
+    localparam int DoneCycle   = 12;
+    localparam int SyncCycles  = 2;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       ready = 1'b0;
     logic       comp;
     logic [6:0] trim;
     logic       cal;
     logic       eq;
     logic       done;
 
+    // Second SAR whose ready is unknown until the reset test drives it
+    bit         ready_known = 1'b0;
+    wire        power_up_ready = ready_known ? ready : 1'bx;
+    logic [6:0] power_up_trim;
+    logic       power_up_cal;
+    logic       power_up_eq;
+    logic       power_up_done;
+
     int offset_uv = 0;
     int failures = 0;
     int reset_unknowns = 0;
     int checks = 0;
     int runs = 0;
+    int ready_runs = 0;
+    int wake_edges;
     int eq_rises = 0;
     int output_events = 0;
     bit equalized = 1'b0;
@@ -29,11 +42,23 @@ module molt_sar_tb;
     molt_sar dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .ready (ready),
         .comp  (comp),
         .trim  (trim),
         .cal   (cal),
         .eq    (eq),
         .done  (done)
+    );
+
+    molt_sar power_up (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .ready (power_up_ready),
+        .comp  (comp),
+        .trim  (power_up_trim),
+        .cal   (power_up_cal),
+        .eq    (power_up_eq),
+        .done  (power_up_done)
     );
 
     // Clock, rising edges at 500 ns + k us
@@ -101,6 +126,11 @@ module molt_sar_tb;
         return count;
     endfunction
 
+    function automatic int unknown_outputs();
+        return unknown_bits({done, eq, cal, trim})
+             + unknown_bits({power_up_done, power_up_eq, power_up_cal, power_up_trim});
+    endfunction
+
     task automatic fail(input string message);
         failures++;
         if (failures <= ReportLimit) $display("FAIL %0t: %s", $time, message);
@@ -117,7 +147,7 @@ module molt_sar_tb;
         trim_expected = expected_trim(n, final_code);
         cal_expected  = (n >= 1 && n <= 9);
         eq_expected   = clock_high && n >= 3 && n <= 9;
-        done_expected = (n >= 13);
+        done_expected = (n >= DoneCycle);
         checks++;
         if (trim !== trim_expected || cal !== cal_expected || eq !== eq_expected
             || done !== done_expected) begin
@@ -125,6 +155,7 @@ module molt_sar_tb;
                            label, n, clock_high, trim, cal, eq, done,
                            trim_expected, cal_expected, eq_expected, done_expected));
         end
+        check_power_up(label);
     endtask
 
     task automatic check_reset_state(input string label);
@@ -132,6 +163,36 @@ module molt_sar_tb;
         if (trim !== 7'b1000000 || cal !== 1'b0 || eq !== 1'b0 || done !== 1'b0) begin
             fail($sformatf("%s: in reset trim %b cal %b eq %b done %b", label, trim, cal, eq, done));
         end
+        check_power_up(label);
+    endtask
+
+    // Compare the second SAR once its ready is known
+    task automatic check_power_up(input string label);
+        if (!ready_known) return;
+        checks++;
+        if ({power_up_done, power_up_eq, power_up_cal, power_up_trim} !== {done, eq, cal, trim}) begin
+            fail($sformatf("%s: second SAR trim %b cal %b eq %b done %b, first %b %b %b %b", label,
+                           power_up_trim, power_up_cal, power_up_eq, power_up_done,
+                           trim, cal, eq, done));
+        end
+    endtask
+
+    // Check the reset state through the next rising edges of clk
+    task automatic hold_reset(input int edges, input string label);
+        repeat (edges) begin
+            @(posedge clk);
+            #(Period / 4) check_reset_state(label);
+            #(Period / 2) check_reset_state(label);
+        end
+    endtask
+
+    // Raise ready and wait until the core counts as up
+    // The sequence stays in reset through the synchroniser and the settle
+    // count, and its cycle 0 starts at the last of those edges.
+    task automatic raise_ready(input string label);
+        ready = 1'b1;
+        hold_reset(wake_edges, {label, ", waiting for the core"});
+        ready_runs++;
     endtask
 
     // Hold rst_n low for width ns
@@ -171,7 +232,7 @@ module molt_sar_tb;
                 running = 1'b0;
             end else begin
                 #(Period / 4) check_cycle(n, final_code, 1'b1, label);
-                if (n == 13) events_at_done = output_events;
+                if (n == DoneCycle) events_at_done = output_events;
                 #(Period / 2) check_cycle(n, final_code, 1'b0, label);
                 @(posedge clk);
             end
@@ -196,6 +257,72 @@ module molt_sar_tb;
         calibrate(offset, cycle, phase, {label, " before pulse"});
         reset_pulse(width, {label, " pulse"});
         calibrate(restart_offset, LastCycle + 1, 0, {label, " after pulse"});
+    endtask
+
+    // Release rst_n while ready is low, then raise ready
+    task automatic late_ready(input int offset, input int low_cycles, input int phase,
+                              input string label);
+        $display("case %s: ready high %0d ns after edge %0d from rst_n release", label, phase,
+                 low_cycles + 1);
+        rst_n = 1'b0;
+        #1 ready = 1'b0;
+        reset_until(1500, 500, {label, " reset"});
+        rst_n = 1'b1;
+        #1 check_reset_state({label, ", released"});
+        hold_reset(low_cycles, {label, ", ready low"});
+        @(posedge clk);
+        #(phase) check_reset_state({label, ", ready low"});
+        raise_ready(label);
+        calibrate(offset, LastCycle + 1, 0, label);
+    endtask
+
+    // Raise ready under rst_n and release rst_n during the settle count
+    // The sequence must still wait for the whole count.
+    task automatic release_while_settling(input int offset, input int release_edge,
+                                          input string label);
+        $display("case %s: rst_n released at edge %0d of %0d after ready", label, release_edge,
+                 wake_edges);
+        rst_n = 1'b0;
+        #1 ready = 1'b0;
+        reset_until(1500, 300, {label, " reset"});
+        ready = 1'b1;
+        for (int edge_count = 1; edge_count <= wake_edges; edge_count++) begin
+            @(posedge clk);
+            #(Period / 4) check_reset_state({label, ", waiting for the core"});
+            if (edge_count == release_edge) rst_n = 1'b1;
+            #(Period / 2) check_reset_state({label, ", waiting for the core"});
+        end
+        ready_runs++;
+        calibrate(offset, LastCycle + 1, 0, label);
+    endtask
+
+    // Calibrate, drop ready in a given cycle and phase, then raise it again
+    // The drop clears eq at once and returns the rest to reset at the next
+    // rising edge. low_cycles of 0 raise ready again dip ns later, before
+    // that edge.
+    task automatic ready_drop(input int offset, input int cycle, input int phase,
+                              input int low_cycles, input int dip, input int restart_offset,
+                              input string label);
+        logic [6:0] final_code;
+        $display("case %s: ready low in cycle %0d at %0d ns for %0d cycles", label, cycle, phase,
+                 low_cycles);
+        final_code = nearest_code(offset);
+        reset_until(1500, 500, {label, " first reset"});
+        calibrate(offset, cycle, phase, {label, " before the drop"});
+        ready = 1'b0;
+        #1 check_cycle(cycle, final_code, 1'b0, {label, " ready just low"});
+        if (low_cycles == 0) begin
+            #(dip - 1) ready = 1'b1;
+            #1 check_cycle(cycle, final_code, 1'b0, {label, " ready high again"});
+        end else begin
+            hold_reset(low_cycles, {label, ", ready low"});
+            @(posedge clk);
+            #(dip) check_reset_state({label, ", ready low"});
+            ready = 1'b1;
+        end
+        hold_reset(wake_edges, {label, ", waiting for the core"});
+        ready_runs++;
+        calibrate(restart_offset, LastCycle + 1, 0, {label, " after the drop"});
     endtask
 
     // Read the offsets from the case file
@@ -237,27 +364,41 @@ module molt_sar_tb;
 
         $timeformat(-9, 0, " ns", 0);
 
+        wake_edges = SyncCycles + dut.SettleCycles;
+
         // Reset from the unknown power-up state
         // rst_n is asserted while clk is high, after an edge has clocked the
         // unknown state, so that a flop without an asynchronous reset still
-        // shows x on the outputs.
-        $display("case reset: outputs from power-up through one calibration");
+        // shows x on the outputs. ready is low from time 0 without an edge at
+        // the first SAR and unknown at the second until rst_n is low, so
+        // the outputs must be known through rst_n alone.
+        $display("case reset: outputs from power-up through one calibration, ready low or x");
         #600;
         rst_n = 1'b0;
         #1;
-        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        reset_unknowns += unknown_outputs();
         #200;
-        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        reset_unknowns += unknown_outputs();
+        ready_known = 1'b1;
+        #1;
+        reset_unknowns += unknown_outputs();
         #2000;
-        reset_unknowns += unknown_bits({done, eq, cal, trim});
+        reset_unknowns += unknown_outputs();
         @(posedge clk);
         #500;
         failures_before = failures;
         fork
-            calibrate(-3170, LastCycle + 1, 0, "reset test");
             begin
-                repeat (4 * (LastCycle + 1)) begin
-                    #(Period / 4) reset_unknowns += unknown_bits({done, eq, cal, trim});
+                rst_n = 1'b1;
+                hold_reset(3, "reset test, ready low");
+                @(posedge clk);
+                #300;
+                raise_ready("reset test");
+                calibrate(-3170, LastCycle + 1, 0, "reset test");
+            end
+            begin
+                repeat (4 * (LastCycle + 5 + wake_edges)) begin
+                    #(Period / 4) reset_unknowns += unknown_outputs();
                 end
             end
         join
@@ -289,13 +430,39 @@ module molt_sar_tb;
         interrupt(6300, 4, 100, 150, -6300, "while equalizing");
         interrupt(-6400, 2, 300, 300, 6400, "during settle");
         interrupt(2000, 10, 400, 100, -2000, "during close");
-        interrupt(50, 12, 900, 50, -50, "one cycle before done");
+        interrupt(50, DoneCycle - 1, 900, 50, -50, "one cycle before done");
         interrupt(3333, LastCycle, 200, 400, -4444, "after done");
         interrupt(0, 9, 999, 2, 100, "short pulse before the last decision");
         $display("case interrupt: %0d failures", failures - failures_before);
 
-        $display("summary runs=%0d checks=%0d failures=%0d reset_unknowns=%0d",
-                 runs, checks, failures, reset_unknowns);
+        // Raise ready only after rst_n
+        failures_before = failures;
+        late_ready(-3170, 0, 100, "ready one cycle late");
+        late_ready(6300, 20, 499, "ready before a falling edge");
+        late_ready(-6300, 3, 501, "ready after a falling edge");
+        late_ready(1234, 1, 999, "ready just before an edge");
+        late_ready(-20, 7, 1, "ready just after an edge");
+        release_while_settling(30, 1, "rst_n released at the first edge after ready");
+        release_while_settling(-1234, wake_edges - 1, "rst_n released late in the count");
+        release_while_settling(4321, wake_edges, "rst_n released at the last edge of the count");
+        $display("case late ready: %0d failures", failures - failures_before);
+
+        // Drop ready during a calibration and after done
+        failures_before = failures;
+        ready_drop(1234, 2, 600, 3, 200, -3170, "ready low during settle");
+        ready_drop(-20, 5, 200, 1, 700, 30, "ready low mid-search, clk high");
+        ready_drop(6300, 6, 700, 4, 100, -6300, "ready low mid-search, clk low");
+        ready_drop(0, 9, 990, 2, 999, 100, "ready low before the last decision");
+        ready_drop(2000, 3, 300, 0, 2, -2000, "ready dip of 2 ns while equalizing");
+        ready_drop(-4000, 8, 800, 0, 150, 4000, "ready dip of 150 ns, clk low");
+        ready_drop(2000, 10, 400, 2, 300, -2000, "ready low during close");
+        ready_drop(3333, DoneCycle, 100, 5, 600, -4444, "ready low as done rises");
+        ready_drop(-3333, LastCycle, 200, 30, 800, 4444, "ready low after done");
+        ready_drop(50, LastCycle, 900, 0, 50, -50, "ready dip after done");
+        $display("case ready drop: %0d failures", failures - failures_before);
+
+        $display("summary runs=%0d ready_runs=%0d checks=%0d failures=%0d reset_unknowns=%0d",
+                 runs, ready_runs, checks, failures, reset_unknowns);
         $finish;
     end
 

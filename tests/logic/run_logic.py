@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "molt_sar.sv", ROOT / "tests" / "logic" / "molt_sar_tb.sv"]
 CASES = ROOT / "tests" / "cases" / "sar_offsets.txt"
 SUMMARY = re.compile(
-    r"^summary runs=(\d+) checks=(\d+) failures=(\d+) reset_unknowns=(\d+)\s*$")
+    r"^summary runs=(\d+) ready_runs=(\d+) checks=(\d+) failures=(\d+) "
+    r"reset_unknowns=(\d+)\s*$")
 
 
 def default_work():
@@ -31,6 +32,7 @@ def main():
     parser.add_argument("--work", type=Path, default=default_work(),
                         help="folder for the compiled bench")
     args = parser.parse_args()
+    args.work = args.work.resolve()
     args.work.mkdir(parents=True, exist_ok=True)
     image = args.work / "molt_sar_tb.vvp"
 
@@ -76,13 +78,16 @@ def main():
         stop(f"vvp exited with {status}")
     if summary is None:
         stop("the bench ended without its summary line")
-    runs, checks, failures, reset_unknowns = summary
+    runs, ready_runs, checks, failures, reset_unknowns = summary
     if runs == 0 or checks == 0:
         stop(f"the bench ran {runs} calibrations and {checks} checks")
+    if ready_runs == 0:
+        stop("no calibration started from ready")
 
     # Report the figures, which carry the verdict of a run that completed
     verdict = "passed" if failures == 0 and reset_unknowns == 0 else "FAILED"
-    print(f"logic: {runs} calibrations, {checks} checks, {verdict}", flush=True)
+    print(f"logic: {runs} calibrations, {ready_runs} of them started from ready, "
+          f"{checks} checks, {verdict}", flush=True)
     print(f"failures = {failures}")
     print(f"reset_unknowns = {reset_unknowns}")
     return 0
