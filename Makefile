@@ -7,6 +7,7 @@ T ?=
 NPN_MISMATCH ?= 1
 RES_MISMATCH ?= 1
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 # every configuration in signoff/; a limits file is included by one and is not a configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sensor gain loop startup
@@ -74,7 +75,35 @@ test: cosim cosim-check
 	done; \
 	exit $$status
 
-layout extract model datasheet:
+# molt_amp layout from its Magic script, with EXTBlock added over the rppd bars
+layout:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@test -n "$(LAYOUT_PYTHON)" || { echo "error: PYTHON_EXE is not set (KLayout's Python)" >&2; exit 1; }
+	@rm -rf build/layout/magic build/layout/molt_amp.gds
+	@mkdir -p build/layout/magic
+	@echo "== magic layout/molt_amp.tcl"
+	@cd build/layout/magic && magic -dnull -noconsole -rcfile "$$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
+	  $(ROOT)/layout/molt_amp.tcl < /dev/null > magic.log 2>&1; \
+	  grep -q '^LAYOUT WRITTEN' magic.log && test -s molt_amp_magic.gds || \
+	  { grep -i -B2 -A2 'error' magic.log | tail -20; echo "make layout: Magic FAILED, see build/layout/magic/magic.log" >&2; exit 1; }
+	@grep -E '^(DAC units|Trunk area|CELL BOX)' build/layout/magic/magic.log
+	@echo "== EXTBlock over the rppd bars"
+	@$(LAYOUT_PYTHON) layout/extblock.py build/layout/magic/molt_amp_magic.gds build/layout/molt_amp.gds molt_amp || \
+	  { echo "make layout: the GDS step FAILED" >&2; exit 1; }
+
+# LVS and wiring capacitance of the drawn amplifier
+extract: layout
+	@echo "== signoff extract signoff/molt_amp.toml molt_amp"
+	@rm -rf build/layout/extracted
+	@signoff extract signoff/molt_amp.toml molt_amp --out build/layout/extract --to build/layout/extracted \
+	  > build/layout/extract.log 2>&1; status=$$?; cat build/layout/extract.log; \
+	  if [ $$status -ne 0 ] || ! grep -q '^wrote ' build/layout/extract.log; then \
+	    echo "make extract: LVS does NOT match" >&2; exit 1; fi; \
+	  echo "LVS: layout matches spice/molt_amp.sp and spice/molt_trim_dac.sp"; \
+	  awk '/^Cw/ { sum += $$4; n++ } END { if (n == 0) exit 1; printf "wiring capacitance: %.1f fF in %d capacitors\n", sum * 1e15, n }' \
+	    build/layout/extracted/molt_amp.spice || { echo "make extract: no wiring capacitance in the netlist" >&2; exit 1; }
+
+model datasheet:
 	@echo "error: make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

@@ -13,6 +13,9 @@ xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
 bpgate pgate 0 i=5u*(temper+273.15)/300.15
 xhold pgate pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
 
+* trim DAC bias
+xtrimbias vdd 0 pgate ibias tbias molt_trim_bias
+
 * pgate load
 vdrain drain 0 0.7
 xla drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
@@ -55,7 +58,7 @@ vtb4 tb4 0 {vdd}
 vtb5 tb5 0 {vdd}
 vtb6 tb6 0 0
 
-xamp vdd 0 inp inn pgate ibias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
+xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
 
 * decision chain
 xinv comp cmp vdd 0 sg13g2_inv_1
@@ -124,6 +127,10 @@ echo "comp_ok_4 = $&comp_ok_4"
 * find the balance at a few codes
 * eq is held low. The input that brings y to x is interpolated from two points
 * 0.2 mV either side of the expected balance, where the first stage is linear.
+* reset drops the last transient point as the first guess. From there the
+* operating point landed on a non-physical state of the trim bias's replica
+* npn13G2, with its collector at 50 mV and 0.7 uA flowing into it.
+reset
 option reltol=1e-6
 let vdd_level = v(vdd)[0]
 set vh = $&vdd_level
@@ -172,8 +179,10 @@ let step_low = 1e3*($balance0 - $balance1)
 let dac_step_mv = 1e3*($balance63 - $balance64)
 let step_high = 1e3*($balance126 - $balance127)
 let span = 1e3*($balance0 - $balance127)/127
+let dac_span_mv = 1e3*($balance0 - $balance127)/2
 let balance_64 = 1e6*$balance64
 echo "dac_step_mv = $&dac_step_mv"
+echo "dac_span_mv = $&dac_span_mv"
 echo "dac_step_low_mv = $&step_low"
 echo "dac_step_high_mv = $&step_high"
 echo "dac_mean_step_mv = $&span"

@@ -11,6 +11,10 @@ bt tk 0 v=temper
 bibias vdd ibias i=5u*(temper+273.15)/300.15
 bvbe vdd vbe i=5u*(temper+273.15)/300.15
 xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
+* trim DAC bias
+* The sink that molt_trim_bias makes, at its level at 27 C; the servo nulls the
+* offset that the trim current sets, so its value does not bear on the gain.
+itbias tbias 0 130n
 btarget target 0 i=5u*(temper+273.15)/300.15
 xtarget target target vdd vdd sg13_lv_pmos w=24u l=3u ng=4
 
@@ -51,7 +55,7 @@ vlo lo 0 0
 * node diverges from a cold start at ff and 105 C.
 .nodeset v(vbe)=0.65 v(servo)=0 v(pgate)={vdd-0.45} v(target)={vdd-0.45}
 
-xamp vdda 0 inp inn pgate ibias cal calb eq eqb lo lo lo lo lo lo hi hi hi hi hi hi hi lo cmp molt_amp
+xamp vdda 0 inp inn pgate ibias tbias cal calb eq eqb lo lo lo lo lo lo hi hi hi hi hi hi hi lo cmp molt_amp
 
 .control
 option reltol=1e-6

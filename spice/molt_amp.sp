@@ -1,5 +1,5 @@
 * MOLT amplifier
-.subckt molt_amp vdd vss inp inn pgate ibias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp
+.subckt molt_amp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp
 
 * bias diode and tail
 * Fingers of 2u/4u carry 1 uA each, so the finger count sets every ratio off ibias.
@@ -99,12 +99,6 @@ xm9 d9 sink s9 vss sg13_lv_nmos w=4u l=1u ng=2
 xmen9 s9 cal vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * trim DAC
-xdac vdd vss x y ibias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 molt_trim_dac
-
-* wire loads
-xwx x vss cparasitic c=5f
-xwy y vss cparasitic c=5f
-xwp pgate vss cparasitic c=10f
-xwc cmp vss cparasitic c=3f
+xdac vdd vss x y tbias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 molt_trim_dac
 
 .ends molt_amp

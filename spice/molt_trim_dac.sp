@@ -41,30 +41,21 @@ xb vdd gate out molt_trim_source32
 * Set bits steer into x, cleared bits into y. Current into x raises the input seen by
 * the pair, so a higher code moves the first stage towards y low, cmp high and comp low.
 * comp is 1 while the code must still rise, which is the sense in which the SAR keeps a bit.
-.subckt molt_trim_dac vdd vss x y nbias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
+.subckt molt_trim_dac vdd vss x y tbias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 
-* bias branch
-* Eight fingers of the amplifier's 2u/4u bias unit in series sink about 1/8 uA, and
-* the diode is 70 fingers of the unit source's width, so both ratios hold at every
-* corner.
-xmbias1 gate nbias stack1 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias2 stack1 nbias stack2 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias3 stack2 nbias stack3 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias4 stack3 nbias stack4 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias5 stack4 nbias stack5 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias6 stack5 nbias stack6 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias7 stack6 nbias stack7 vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias8 stack7 nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-xmbias_p gate gate vdd vdd sg13_lv_pmos w=35u l=4u ng=70
+* unit bias diode
+* 70 fingers of the unit source's width. molt_trim_bias sinks a temperature-flat
+* current from tbias, so every unit carries a seventieth of it.
+xmbias_p tbias tbias vdd vdd sg13_lv_pmos w=35u l=4u ng=70
 
 * binary sources
-xs0 vdd gate n0 molt_trim_source1
-xs1 vdd gate n1 molt_trim_source2
-xs2 vdd gate n2 molt_trim_source4
-xs3 vdd gate n3 molt_trim_source8
-xs4 vdd gate n4 molt_trim_source16
-xs5 vdd gate n5 molt_trim_source32
-xs6 vdd gate n6 molt_trim_source64
+xs0 vdd tbias n0 molt_trim_source1
+xs1 vdd tbias n1 molt_trim_source2
+xs2 vdd tbias n2 molt_trim_source4
+xs3 vdd tbias n3 molt_trim_source8
+xs4 vdd tbias n4 molt_trim_source16
+xs5 vdd tbias n5 molt_trim_source32
+xs6 vdd tbias n6 molt_trim_source64
 
 * steering pairs
 xw0x x tb0 n0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -85,7 +76,7 @@ xw6y y t6 n6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * half step
 * One unit goes into y during calibration, so every decision is taken at the residual
 * plus half a code step and the search rounds. It is dumped to vss once cal falls.
-xsh vdd gate nh molt_trim_source1
+xsh vdd tbias nh molt_trim_source1
 xwhy y calb nh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xwhs vss cal nh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
