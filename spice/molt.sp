@@ -1,6 +1,6 @@
 * MOLT sensor top level
 
-.subckt molt vdd vss ptat_out comp sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6
+.subckt molt vdd vss ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6
 
 * analog blocks
 xcore vdd vss pgate va vb ibias molt_core
@@ -8,11 +8,16 @@ xamp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 
 xswitch vdd vss va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd vss va vb pgate molt_hold
 xtrimbias vdd vss pgate ibias tbias molt_trim_bias
-xstart vdd vss pgate molt_startup
+xstart vdd vss pgate sense molt_startup
 xout vdd vss pgate ptat_out molt_output
 
 * comparator inverter
 xcomp comp cmp vdd vss sg13g2_inv_1
+
+* core ready
+* The start-up block's sense node rises once the core passes about a fifth of
+* its current; a kit buffer gives the SAR a clean edge.
+xready ready sense vdd vss sg13g2_buf_1
 
 * control drivers
 * Every SAR output reaches the switches through a kit cell, so the gates see real edges

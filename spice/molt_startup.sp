@@ -1,6 +1,6 @@
 * MOLT start-up
 
-.subckt molt_startup vdd vss pgate
+.subckt molt_startup vdd vss pgate sense
 
 * reference for the sink
 * A stack of four long PMOS with the gate on vss sets about 0.26 uA at tt

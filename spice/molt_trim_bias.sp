@@ -29,7 +29,8 @@ xpc ve vd vdd vdd sg13_lv_pmos w=10u l=2u ng=10
 xcomp vh vss cap_cmim w=20u l=20u
 
 * Vbe over R
-* 15 rppd units of 52 kOhm set about 0.9 uA
+* 14 rppd units of 52 kOhm set about 1 uA. One unit fewer than the first cut
+* lifts the span at slow, 0 C from 6.37 to above 6.4 mV.
 xrc1 ve rc1 vss rppd w=0.5u l=100u b=0
 xrc2 rc1 rc2 vss rppd w=0.5u l=100u b=0
 xrc3 rc2 rc3 vss rppd w=0.5u l=100u b=0
@@ -43,8 +44,7 @@ xrc10 rc9 rc10 vss rppd w=0.5u l=100u b=0
 xrc11 rc10 rc11 vss rppd w=0.5u l=100u b=0
 xrc12 rc11 rc12 vss rppd w=0.5u l=100u b=0
 xrc13 rc12 rc13 vss rppd w=0.5u l=100u b=0
-xrc14 rc13 rc14 vss rppd w=0.5u l=100u b=0
-xrc15 rc14 vss vss rppd w=0.5u l=100u b=0
+xrc14 rc13 vss vss rppd w=0.5u l=100u b=0
 
 * CTAT share
 * One finger of xpc's ten, folded into tbias through an NMOS mirror
