@@ -63,7 +63,7 @@ bcomp comp 0 v = ((2*v(code) - 127 - 1)*{unit} < v(offset)) ? v(vdd) : 0
 .control
 set num_threads=1
 save vdd clk rst_n ready half offset comp code cal equalize done
-tran 10n 190u
+tran 10n 210u
 
 * Check that reset acts before the first clock edge
 let failures = 0
@@ -84,7 +84,7 @@ let controls = v(cal) + v(equalize) + v(done)
 * Cycles are counted from rst_n release, except in the last window, where
 * they are counted from the clock edge before cal rises.
 compose window_starts values 0 40u 60u 80u 100u 120u 140u 160u
-compose window_stops values 39.9u 59.9u 79.9u 99.9u 119.9u 139.9u 159.9u 189.9u
+compose window_stops values 39.9u 59.9u 79.9u 99.9u 119.9u 139.9u 159.9u 209.9u
 let late_window = 7
 let index = 0
 

@@ -35,6 +35,7 @@ csupply vdd 0 20p
 vidd vdd vdda 0
 bt tk 0 v=temper
 bslope ks 0 v=slope_v_per_k
+brelease trel 0 v={trelease}
 
 * clock and reset, through kit buffers for real edges
 vclkin clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
@@ -83,7 +84,7 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 .option method=gear reltol=1e-4
 .ic v(adc)=0
 .save v(ptat_out) v(adc) v(done) v(qcal) v(comp) v(xdut.pgate) v(xdut.inp) v(xdut.inn) v(vdda) i(vidd)
-.save v(qt0) v(qt1) v(qt2) v(qt3) v(qt4) v(qt5) v(qt6) v(tk) v(ks)
+.save v(qt0) v(qt1) v(qt2) v(qt3) v(qt4) v(qt5) v(qt6) v(tk) v(ks) v(trel)
 
 .control
 set num_threads=1
@@ -122,7 +123,7 @@ end
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_cal_on when v(qcal)=0.6 rise=1
 meas tran t_cal_off when v(qcal)=0.6 fall=1
-let t_rel = 30e-6
+let t_rel = v(trel)[0]
 let cal_time_us = (t_done - t_rel)*1e6
 echo "cal_time_us = $&cal_time_us"
 

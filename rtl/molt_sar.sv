@@ -12,8 +12,12 @@ module molt_sar (
 );
 
     // Wait after ready before the search, in clk cycles
-    // Tune against the core's start-up at the slow corner.
-    localparam int SettleCycles = 8;
+    // ready rises 10 to 13 us into power-up at the slow corner, while the
+    // amplifier's sink filter needs about 15 us more. At 8 cycles the loop
+    // opened on a moving sink bias and pgate moved by over 20 mV. With 16 a
+    // reset released 20 us after the supply ramp still starts at once, or
+    // one cycle late at the slow corner and 55 C.
+    localparam int SettleCycles = 16;
     localparam int SettleWidth  = $clog2(SettleCycles + 1);
     localparam logic [SettleWidth-1:0] SettleFull = SettleWidth'(SettleCycles);
 
