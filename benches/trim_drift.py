@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+"""MOLT trim drift bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SENSOR_DECK = ROOT / "benches" / "sensor.sp"
+COLD_C = 0.0
+HOT_C = 105.0
+LIMIT_MV = 0.3
+CODE_BITS = 7
+
+# The sensor deck includes the kit's standard-cell netlist by name, and the
+# netlist that signoff hands over already holds those cells.
+KIT_INCLUDE = re.compile(r"(?i)^\s*\.inc\w*\s+['\"]?\S*sg13g2_stdcell\.spice")
+
+# The npn area and one PMOS threshold shift are read back before the
+# transient, so that the four runs of a sample can be shown to share one draw.
+DRAWS = {
+    "draw_q1_area": "@q.xdut.xcore.xq1.qnpn13g2[area]",
+    "draw_mpa_delvto": "@n.xdut.xcore.xmpa.nsg13_lv_pmos[delvto]",
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TROUBLE = re.compile(
+    r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+    r"no such vector|unable to open|undefined parameter|^\s*\.?meas\w*\s.*failed!|"
+    r"too (few|many) parameters for subcircuit")
+ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(message):
+    print(f"trim_drift: {message}", flush=True)
+
+
+def read_figures(text, names, source):
+    """The named figures of a log, each printed exactly once as a finite number."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in found:
+            found[match[1]].append(match[2])
+    figures = {}
+    for name, values in found.items():
+        if not values:
+            raise BenchError(f"{source}: no line '{name} = number'")
+        if len(values) > 1:
+            raise BenchError(f"{source}: {name} printed {len(values)} times")
+        if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
+            raise BenchError(f"{source}: cannot read '{name} = {values[0]}'")
+        figures[name] = float(values[0])
+    return figures
+
+
+def read_sensor_log(text, temp_c, source):
+    """Code, residual offset and mismatch draw of one sensor run at temp_c."""
+    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise BenchError(f"{source}: {trouble[0]}")
+
+    # check the temperature that ran
+    temps = {float(value) for value in ANALYSIS.findall(text)}
+    if not temps:
+        raise BenchError(f"{source}: ngspice ran no analysis")
+    if any(abs(temp - temp_c) > 0.01 for temp in temps):
+        ran = ", ".join(f"{temp:g}" for temp in sorted(temps))
+        raise BenchError(f"{source}: ran at {ran} C, not {temp_c:g} C")
+
+    figures = read_figures(text, ["code", "offset_mv", "die_temp_c", *DRAWS], source)
+    if abs(figures["die_temp_c"] - temp_c) > 0.01:
+        raise BenchError(f"{source}: die_temp_c is {figures['die_temp_c']:g}, not {temp_c:g}")
+    code = figures["code"]
+    if code != int(code) or not 0 <= code < 2 ** CODE_BITS:
+        raise BenchError(f"{source}: code {code:g} is not a {CODE_BITS}-bit code")
+    figures["code"] = int(code)
+    return figures
+
+
+def worst_offset(first_mv, second_mv):
+    return max(abs(first_mv), abs(second_mv))
+
+
+def header_params(header):
+    """The .param values that signoff sets in its header, less the supply."""
+    params = {}
+    for line in header.splitlines():
+        if re.match(r"(?i)\.param\s", line):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                params[name.lower()] = value
+    params.pop("vdd", None)
+    return params
+
+
+def set_params(lines, values, source):
+    """Rewrite the deck's own .param defaults, each of which must be defined exactly once."""
+    counts = dict.fromkeys(values, 0)
+    changed = []
+    for line in lines:
+        if re.match(r"(?i)\s*\.param\s", line):
+            for name, value in values.items():
+                line, count = re.subn(rf"(?i)(?<=\s){name}\s*=\s*[^\s{{}}]+", f"{name}={value}", line)
+                counts[name] += count
+        changed.append(line)
+    wrong = [name for name, count in counts.items() if count != 1]
+    if wrong:
+        raise BenchError(f"{source}: {', '.join(wrong)} must be defined exactly once")
+    return changed
+
+
+def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
+    """A sensor deck on signoff's header and netlist at temp_c, with the SAR's code or a forced one."""
+    header = Path(header_path).read_text()
+    lines = sensor_text.replace("$ROOT", str(ROOT)).splitlines()
+    body = [line for line in lines[1:] if not KIT_INCLUDE.match(line) and line.strip().lower() != ".end"]
+
+    # carry the header's parameters into the deck's own defaults
+    params = {name: value for name, value in header_params(header).items()
+              if re.search(rf"(?im)^\s*\.param\s.*(?<=\s){name}\s*=", "\n".join(body))}
+    forced = {"forced": 0 if code is None else 1}
+    for bit in range(CODE_BITS):
+        forced[f"fcode{bit}"] = 0 if code is None else (code >> bit) & 1
+    if set(forced) & set(params):
+        raise BenchError(f"the header sets {', '.join(sorted(set(forced) & set(params)))}, which this bench sets itself")
+    body = set_params(body, params | forced, SENSOR_DECK.name)
+
+    # The header's .temp is the row's, and the .temp that follows it wins.
+    probe = [".control"]
+    for name, vector in DRAWS.items():
+        probe += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
+    probe.append(".endc")
+    return "\n".join([title, f'.include "{header_path}"', f".temp {temp_c:g}",
+                      f'.include "{netlist_path}"', *probe, *body, ".end", ""])
+
+
+def run_sensor(name, temp_c, code, setup):
+    """Run one sensor deck in the work folder and read its log."""
+    mode = "SAR search" if code is None else f"code {code} forced"
+    title = f"MOLT trim drift: sensor at {temp_c:g} C, {mode}"
+    deck = setup["work"] / f"{name}.sp"
+    log = setup["work"] / f"{name}.log"
+    deck.write_text(sensor_deck(setup["sensor"], setup["header"], setup["netlist"], temp_c, code, title))
+    say(f"{name}: sensor at {temp_c:g} C, {mode} ({deck.name})")
+
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=setup["work"],
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"{name}: ngspice did not start: {error}") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
+        raise BenchError(f"{name}: ngspice exited with {done.returncode} ({tail[0].strip()}); see {log}")
+    figures = read_sensor_log(text, temp_c, str(log))
+    if code is None:
+        say(f"{name}: the SAR found code {figures['code']}, offset {figures['offset_mv']:.4f} mV")
+    else:
+        say(f"{name}: offset {figures['offset_mv']:.4f} mV with code {code}")
+    return figures
+
+
+def main():
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "work": Path(os.environ["SIGNOFF_DIR"])}
+    except KeyError as error:
+        print(f"error: {error.args[0]} is not set; run this bench through signoff", flush=True)
+        return 2
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    say(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, mismatch seed {seed}; "
+        f"the row's {os.environ.get('SIGNOFF_TEMP', '?')} C is replaced by {COLD_C:g} and {HOT_C:g} C")
+
+    try:
+        setup["sensor"] = SENSOR_DECK.read_text()
+
+        # calibrate cold, read hot
+        cold = run_sensor("cold_cal", COLD_C, None, setup)
+        cold_to_hot = run_sensor("cold_code_hot", HOT_C, cold["code"], setup)
+
+        # calibrate hot, read cold
+        hot = run_sensor("hot_cal", HOT_C, None, setup)
+        hot_to_cold = run_sensor("hot_code_cold", COLD_C, hot["code"], setup)
+
+        # check that every run drew the same mismatch
+        runs = (cold, cold_to_hot, hot, hot_to_cold)
+        for name in DRAWS:
+            if len({run[name] for run in runs}) != 1:
+                raise BenchError(f"the four runs of this sample read different values of {name}")
+    except (BenchError, OSError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+
+    worst = worst_offset(cold_to_hot["offset_mv"], hot_to_cold["offset_mv"])
+    passed = int(worst <= LIMIT_MV)
+    say(f"worst offset {worst:.4f} mV against {LIMIT_MV} mV, {'pass' if passed else 'FAIL'}")
+    print(f"cold_code = {cold['code']}")
+    print(f"hot_code = {hot['code']}")
+    print(f"cold_cal_offset_mv = {cold['offset_mv']:.6g}")
+    print(f"hot_cal_offset_mv = {hot['offset_mv']:.6g}")
+    print(f"cold_to_hot_offset_mv = {cold_to_hot['offset_mv']:.6g}")
+    print(f"hot_to_cold_offset_mv = {hot_to_cold['offset_mv']:.6g}")
+    print(f"drift_offset_mv = {worst:.6g}")
+    print(f"drift_pass = {passed}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

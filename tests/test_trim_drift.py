@@ -1,0 +1,99 @@
+"""Tests of the trim drift bench."""
+
+import contextlib
+import io
+import os
+import pathlib
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import trim_drift  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+class TrimDriftTest(unittest.TestCase):
+
+    def test_reads_sensor_log(self):
+        print("trim_drift: figures of a sensor log at 105 C")
+        text = (CASES / "trim_drift_sensor.log").read_text()
+        figures = trim_drift.read_sensor_log(text, 105.0, "trim_drift_sensor.log")
+        self.assertEqual(figures["offset_mv"], -0.128411)
+        self.assertEqual(figures["code"], 127)
+        self.assertEqual(figures["draw_q1_area"], 1.06893)
+        self.assertEqual(figures["draw_mpa_delvto"], -0.000412906)
+
+    def test_log_without_offset_fails(self):
+        print("trim_drift: a log with no offset must fail")
+        text = (CASES / "trim_drift_no_offset.log").read_text()
+        with self.assertRaisesRegex(trim_drift.BenchError, "offset_mv"):
+            trim_drift.read_sensor_log(text, 105.0, "trim_drift_no_offset.log")
+
+    def test_void_logs_fail(self):
+        print("trim_drift: garbled, repeated, failed or misplaced runs must fail")
+        text = (CASES / "trim_drift_sensor.log").read_text()
+        broken = {
+            "garbled": text.replace("offset_mv = -0.128411", "offset_mv = -0.12x"),
+            "nan": text.replace("offset_mv = -0.128411", "offset_mv = nan"),
+            "twice": text + "offset_mv = 0.2\n",
+            "failed measure": text + "meas tran t_done when v(done)=0.6 rise=1 failed!\n",
+            "error": text + "error: the transient stopped at 3.1e-05 s; no figures printed\n",
+            "bad code": text.replace("code = 127", "code = 128"),
+            "no analysis": text.replace("Doing analysis at TEMP = 105.000000", "Done"),
+        }
+        for name, log in broken.items():
+            with self.subTest(name), self.assertRaises(trim_drift.BenchError):
+                trim_drift.read_sensor_log(log, 105.0, name)
+
+        # the same log read as a run at 0 C
+        with self.assertRaisesRegex(trim_drift.BenchError, "not 0 C"):
+            trim_drift.read_sensor_log(text, 0.0, "cold")
+
+    def test_worst_offset_both_orders(self):
+        print("trim_drift: worst offset of unequal values in both orders")
+        self.assertEqual(trim_drift.worst_offset(-0.31, 0.12), 0.31)
+        self.assertEqual(trim_drift.worst_offset(0.12, -0.31), 0.31)
+        self.assertEqual(trim_drift.worst_offset(0.05, 0.29), 0.29)
+        self.assertEqual(trim_drift.worst_offset(0.29, 0.05), 0.29)
+
+    def test_deck_forces_code(self):
+        print("trim_drift: a forced deck carries the code bit by bit and its own temperature")
+        sensor = trim_drift.SENSOR_DECK.read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            header = pathlib.Path(folder) / "header.spice"
+            header.write_text(".option seed=3\n.temp 0\n.param vdd=1.08\n.param npn_mismatch=0\n")
+            deck = trim_drift.sensor_deck(sensor, header, "cells.spice", 105.0, 5, "MOLT trim drift test")
+            searched = trim_drift.sensor_deck(sensor, header, "cells.spice", 0.0, None, "MOLT trim drift test")
+        lines = deck.splitlines()
+        self.assertIn(".param forced=1", lines)
+        self.assertIn(".param fcode0=1 fcode1=0 fcode2=1 fcode3=0 fcode4=0 fcode5=0 fcode6=0", lines)
+        self.assertIn(".param npn_mismatch=0", lines)
+        self.assertLess(lines.index(f'.include "{header}"'), lines.index(".temp 105"))
+        self.assertNotIn("sg13g2_stdcell.spice", deck)
+        self.assertEqual(lines.count(".end"), 1)
+        self.assertIn(".param forced=0", searched.splitlines())
+
+    def test_failed_setup_prints_no_figures(self):
+        print("trim_drift: a run that cannot start exits non-zero with no figures")
+        with tempfile.TemporaryDirectory() as folder:
+            cases = {
+                "no header": {"SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": folder},
+                "missing header": {"SIGNOFF_HEADER": f"{folder}/absent.spice",
+                                   "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": folder},
+            }
+            for name, environment in cases.items():
+                output = io.StringIO()
+                with self.subTest(name), mock.patch.dict(os.environ, environment, clear=True), \
+                        contextlib.redirect_stdout(output):
+                    status = trim_drift.main()
+                self.assertNotEqual(status, 0)
+                self.assertIn("error:", output.getvalue())
+                self.assertNotIn("drift_pass", output.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()
