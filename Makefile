@@ -65,9 +65,11 @@ cosim-check: cosim
 	@grep -q '^cosim_failures = 0$$' build/cosim/sar_cosim.log || \
 	  { echo "cosim-check: FAILED, see build/cosim/sar_cosim.log"; exit 1; }
 
-# own tests, then sign-off of every configuration
-test: cosim cosim-check
+# own tests, the named kit rules on the drawn amplifier, then sign-off of every configuration
+test: cosim cosim-check layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	@echo "== layout/check_rules.py build/layout/molt_amp.gds"
+	$(LAYOUT_PYTHON) layout/check_rules.py build/layout/molt_amp.gds --top molt_amp
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

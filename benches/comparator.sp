@@ -8,7 +8,9 @@ bt tk 0 v=temper
 * core operating point
 * The hold amplifier's pgate is stood in by a PTAT-fed core PMOS diode.
 bibias vdd ibias i=5u*(temper+273.15)/300.15
-bvbe vdd vbe i=5u*(temper+273.15)/300.15
+* The input level's diode is fed through a resistor. Fed by a current source
+* alone, it stopped the operating point of the balance sweeps at ss and 0 C.
+rvbe vdd vbe 80k
 xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
 bpgate pgate 0 i=5u*(temper+273.15)/300.15
 xhold pgate pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
@@ -127,9 +129,7 @@ echo "comp_ok_4 = $&comp_ok_4"
 * find the balance at a few codes
 * eq is held low. The input that brings y to x is interpolated from two points
 * 0.2 mV either side of the expected balance, where the first stage is linear.
-* reset drops the last transient point as the first guess. From there the
-* operating point landed on a non-physical state of the trim bias's replica
-* npn13G2, with its collector at 50 mV and 0.7 uA flowing into it.
+* reset drops the last transient point as the first guess of the operating point.
 reset
 option reltol=1e-6
 let vdd_level = v(vdd)[0]

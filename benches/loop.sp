@@ -3,6 +3,7 @@ MOLT loop bench: PTAT loop gain by Tian's injection
 .include sg13g2_stdcell.spice
 .param calmode=0
 .param sinkhold=0
+.param holdopen=0
 
 * supply and controls
 vs vdd 0 {vdd}
@@ -36,7 +37,12 @@ csinkhold xamp.sink 0 {1e-18 + sinkhold}
 * The voltage probe of the driver under test carries the injection; the other
 * probe stays a plain wire.
 vtmain pamp pgate dc 0 ac 0
-vthold phold pgate dc 0 ac 0
+vthold phold hmid dc 0 ac 0
+
+* hold amplifier cut at AC
+* With holdopen=1 a 1 GH bench inductor leaves the DC point alone and takes
+* the hold amplifier out of the normal loop from 10 Hz up.
+lhold hmid pgate {1e-12 + holdopen*1e9}
 itest pgate 0 dc 0 ac 0
 
 .control
@@ -64,7 +70,9 @@ let pmain = 180/pi*cph(tmain)
 meas ac fc_main when gmain=0 fall=1
 meas ac ph_main find pmain at=$&fc_main
 meas ac dc_main find gmain at=10
+* Fold each margin into (-180, 180], because cph can start a whole turn away.
 let pm_main = 180 + ph_main
+let pm_main = pm_main - 360*(pm_main gt 180) + 360*(pm_main le -180)
 echo "pm_main_deg = $&pm_main"
 set pm_main_value = "$&pm_main"
 echo "crossover_main_hz = $&fc_main"
@@ -93,6 +101,7 @@ meas ac fc_hold when ghold=0 fall=1
 meas ac ph_hold find phold at=$&fc_hold
 meas ac dc_hold find ghold at=10
 let pm_hold = 180 + ph_hold
+let pm_hold = pm_hold - 360*(pm_hold gt 180) + 360*(pm_hold le -180)
 echo "pm_hold_deg = $&pm_hold"
 echo "crossover_hold_hz = $&fc_hold"
 echo "loop_gain_hold_db = $&dc_hold"
@@ -121,8 +130,31 @@ let psink = 180/pi*cph(tsink)
 meas ac fc_sink when gsink=0 fall=1
 meas ac ph_sink find psink at=$&fc_sink
 let pm_sink = 180 + ph_sink
+let pm_sink = pm_sink - 360*(pm_sink gt 180) + 360*(pm_sink le -180)
 echo "pm_sink_held_deg = $&pm_sink"
 echo "crossover_sink_held_hz = $&fc_sink"
+
+* normal mode with the hold amplifier cut
+alter vtmain ac=0
+alter itest ac=0
+alterparam sinkhold=0
+alterparam holdopen=1
+reset
+op
+alter vtmain ac=1
+alter itest ac=0
+ac dec 20 10 1e9
+let vo1 = v(pgate)
+let io1 = i(vtmain)
+alter vtmain ac=0
+alter itest ac=1
+ac dec 20 10 1e9
+let vo2 = v(pgate)
+let io2 = i(vtmain)
+let topen = (2*(ac7.vo1*io2 - ac7.io1*vo2) - ac7.vo1 + io2)/(2*(ac7.io1*vo2 - ac7.vo1*io2) + ac7.vo1 - io2 + 1)
+let gopen = db(topen)
+meas ac dc_open find gopen at=10
+echo "loop_gain_main_hold_cut_db = $&dc_open"
 
 * figure
 * The lower of the two margins is the loop's figure, because the hold loop

@@ -47,7 +47,9 @@ vholdin holdin 0 pwl(0 {vdd*(hold_us > 0)} {hold_us*1u+1n} {vdd*(hold_us > 0)} {
 sholdpgate vdd xdut.pgate holdin 0 holdswitch
 .model holdswitch sw vt=0.3 vh=0.05 ron=100 roff=1e12
 
-* ADC input load, switch open
+* ADC input load
+* The 2 pF sits on ptat_out directly, as if the ADC switch were closed for the
+* whole start-up, which is the heavier case.
 xcadc ptat_out 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4

@@ -4,7 +4,7 @@
 
 * PTAT share
 * Ten 0.5u/4u fingers in series off the amplifier's bias diode sink about a
-* sixth of the unit bias
+* third of the unit bias at 0 C
 xmp1 tbias ibias sp1 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp2 sp1 ibias sp2 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp3 sp2 ibias sp3 vss sg13_lv_nmos w=0.5u l=4u ng=1
@@ -17,20 +17,27 @@ xmp9 sp8 ibias sp9 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp10 sp9 ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * Vbe reference
-* A tenth of Mp_a biases the replica npn13G2, whose base holds node ve at Vbe
-xpq vh pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
-xq vh ve vss vss npn13G2 Nx=1 selft=0
+* A tenth of Mp_a into a diode-connected npn13G2
+xpq vq pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
+xq vq vq vss vss npn13G2 Nx=1
 
-* Vbe loop
-* A narrow long NMOS keeps vh near 0.6 V, so the replica stays out of saturation
-xng vd vh vss vss sg13_lv_nmos w=0.5u l=8u
-xpd vd vd vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xpc ve vd vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xcomp vh vss cap_cmim w=20u l=20u
+* Vbe follower
+* An NMOS pair forces ve to vq. The diode load sits on the ve side, so with ve
+* at 0 V the output pulls vd low and turns xpc on, and the loop needs no
+* start-up of its own. Four series fingers off ibias give a tail of about 60 nA.
+xnt1 tail ibias st1 vss sg13_lv_nmos w=0.5u l=4u ng=1
+xnt2 st1 ibias st2 vss sg13_lv_nmos w=0.5u l=4u ng=1
+xnt3 st2 ibias st3 vss sg13_lv_nmos w=0.5u l=4u ng=1
+xnt4 st3 ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+xna vd vq tail vss sg13_lv_nmos w=2u l=2u ng=1
+xnb db ve tail vss sg13_lv_nmos w=2u l=2u ng=1
+xpb db db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpa vd db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xcomp vd vdd cap_cmim w=30u l=30u
 
 * Vbe over R
-* 14 rppd units of 52 kOhm set about 1 uA. One unit fewer than the first cut
-* lifts the span at slow, 0 C from 6.37 to above 6.4 mV.
+* 14 rppd units of 52 kOhm set about 1 uA
+xpc ve vd vdd vdd sg13_lv_pmos w=10u l=2u ng=10
 xrc1 ve rc1 vss rppd w=0.5u l=100u b=0
 xrc2 rc1 rc2 vss rppd w=0.5u l=100u b=0
 xrc3 rc2 rc3 vss rppd w=0.5u l=100u b=0
