@@ -8,10 +8,9 @@ bt tk 0 v=temper
 * core operating point
 * The hold amplifier's pgate is stood in by a PTAT-fed core PMOS diode.
 bibias vdd ibias i=5u*(temper+273.15)/300.15
-* The input level's diode is fed through a resistor. Fed by a current source
-* alone, it stopped the operating point of the balance sweeps at ss and 0 C.
-rvbe vdd vbe 80k
-xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
+* The input level follows the core's Vbe as a source. A bench npn13G2 diode
+* in its place stopped the operating point of the balance sweeps at ss and 0 C.
+bvbe vbe 0 v=0.75 - 1.85e-3*temper
 bpgate pgate 0 i=5u*(temper+273.15)/300.15
 xhold pgate pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
 
@@ -65,6 +64,11 @@ xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb
 * decision chain
 xinv comp cmp vdd 0 sg13g2_inv_1
 xload sample comp vdd 0 sg13g2_buf_1
+
+* first guess for the trim bias's diode
+* Without it an operating point after a reset still stopped now and then in
+* that npn13G2 at ss and 0 C.
+.nodeset v(xtrimbias.vq)=0.65 v(xtrimbias.ve)=0.65
 
 .control
 option method=gear reltol=1e-4
@@ -127,53 +131,75 @@ echo "comp_ok_3 = $&comp_ok_3"
 echo "comp_ok_4 = $&comp_ok_4"
 
 * find the balance at a few codes
-* eq is held low. The input that brings y to x is interpolated from two points
-* 0.2 mV either side of the expected balance, where the first stage is linear.
-* reset drops the last transient point as the first guess of the operating point.
-reset
-option reltol=1e-6
+* eq is held low. The input that brings y to x is interpolated from two operating
+* points 0.2 mV either side of the expected balance, where the first stage is
+* linear. Each point is a fresh operating point after a reset, because started
+* from the last transient or sweep point ngspice stopped in an npn13G2 diode at
+* ss and 0 C.
 let vdd_level = v(vdd)[0]
 set vh = $&vdd_level
-let level = -$vh
-alter @vclkoff[dc] = $&level
+let clk_low = -$vh
+set clk_low = "$&clk_low"
 foreach code 0 1 63 64 126 127
-    let level = (floor($code/1) - 2*floor($code/2))*$vh
-    alter @vt0[dc] = $&level
-    let level = $vh - level
-    alter @vtb0[dc] = $&level
-    let level = (floor($code/2) - 2*floor($code/4))*$vh
-    alter @vt1[dc] = $&level
-    let level = $vh - level
-    alter @vtb1[dc] = $&level
-    let level = (floor($code/4) - 2*floor($code/8))*$vh
-    alter @vt2[dc] = $&level
-    let level = $vh - level
-    alter @vtb2[dc] = $&level
-    let level = (floor($code/8) - 2*floor($code/16))*$vh
-    alter @vt3[dc] = $&level
-    let level = $vh - level
-    alter @vtb3[dc] = $&level
-    let level = (floor($code/16) - 2*floor($code/32))*$vh
-    alter @vt4[dc] = $&level
-    let level = $vh - level
-    alter @vtb4[dc] = $&level
-    let level = (floor($code/32) - 2*floor($code/64))*$vh
-    alter @vt5[dc] = $&level
-    let level = $vh - level
-    alter @vtb5[dc] = $&level
-    let level = (floor($code/64) - 2*floor($code/128))*$vh
-    alter @vt6[dc] = $&level
-    let level = $vh - level
-    alter @vtb6[dc] = $&level
     let centre = (128 - 2*$code)*0.05m
     let start = centre - 0.2m
     let stop = centre + 0.2m
-    set start = $&start
-    set stop = $&stop
-    dc vdiff $start $stop 0.4m
-    let error = v(xamp.y) - v(xamp.x)
-    let balance = $start - error[0]*($stop - $start)/(error[1] - error[0])
-    set balance$code = $&balance
+    set start = "$&start"
+    set stop = "$&stop"
+    let level = (floor($code/1) - 2*floor($code/2))*$vh
+    set on0 = "$&level"
+    let level = $vh - level
+    set off0 = "$&level"
+    let level = (floor($code/2) - 2*floor($code/4))*$vh
+    set on1 = "$&level"
+    let level = $vh - level
+    set off1 = "$&level"
+    let level = (floor($code/4) - 2*floor($code/8))*$vh
+    set on2 = "$&level"
+    let level = $vh - level
+    set off2 = "$&level"
+    let level = (floor($code/8) - 2*floor($code/16))*$vh
+    set on3 = "$&level"
+    let level = $vh - level
+    set off3 = "$&level"
+    let level = (floor($code/16) - 2*floor($code/32))*$vh
+    set on4 = "$&level"
+    let level = $vh - level
+    set off4 = "$&level"
+    let level = (floor($code/32) - 2*floor($code/64))*$vh
+    set on5 = "$&level"
+    let level = $vh - level
+    set off5 = "$&level"
+    let level = (floor($code/64) - 2*floor($code/128))*$vh
+    set on6 = "$&level"
+    let level = $vh - level
+    set off6 = "$&level"
+    foreach side 0 1
+        reset
+        option reltol=1e-6
+        alter @vclkoff[dc] = $clk_low
+        alter @vt0[dc] = $on0
+        alter @vtb0[dc] = $off0
+        alter @vt1[dc] = $on1
+        alter @vtb1[dc] = $off1
+        alter @vt2[dc] = $on2
+        alter @vtb2[dc] = $off2
+        alter @vt3[dc] = $on3
+        alter @vtb3[dc] = $off3
+        alter @vt4[dc] = $on4
+        alter @vtb4[dc] = $off4
+        alter @vt5[dc] = $on5
+        alter @vtb5[dc] = $off5
+        alter @vt6[dc] = $on6
+        alter @vtb6[dc] = $off6
+        let value = $start + $side*0.4m
+        alter @vdiff[dc] = $&value
+        op
+        let error = v(xamp.y) - v(xamp.x)
+        set error$side = "$&error"
+    end
+    let balance = $start - $error0*($stop - $start)/($error1 - $error0)
+    set balance$code = "$&balance"
 end
 let step_low = 1e3*($balance0 - $balance1)
 let dac_step_mv = 1e3*($balance63 - $balance64)
@@ -191,6 +217,9 @@ echo "balance_64_uv = $&balance_64"
 * find the comparator threshold at code 64
 * The static threshold is interpolated from 5 uV steps. A finer sweep stalls in the
 * operating point at the comparator's trip at ss and 0 C.
+reset
+option reltol=1e-6
+alter @vclkoff[dc] = $clk_low
 alter @vt0[dc] = 0
 alter @vtb0[dc] = $vh
 alter @vt1[dc] = 0

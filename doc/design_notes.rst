@@ -58,8 +58,69 @@ Trim step over corners
 The DAC step first ranged from 0.069 to 0.18 mV over the corners, because the
 unit and its bias devices had different finger widths. With identical finger
 shapes (series NMOS, 0.5 µm PMOS fingers) the step follows PTAT alone, from
-0.087 mV at slow, 0 °C to 0.138 mV at fast, 105 °C (``comparator`` bench). The
-temperature-flat bias of finding F4 is still to come.
+0.087 mV at slow, 0 °C to 0.138 mV at fast, 105 °C (``comparator`` bench).
+A code found cold was then 38 % too strong once the die was hot, and at slow,
+0 °C the DAC spanned only ±5.6 mV input-referred. The next note covers the
+fix.
+
+Temperature-flat trim bias
+--------------------------
+
+A constant 130 nA unit bias from a bench source still gave a step that grew by
+8.7 % from 0 to 105 °C at typical (0.1028 to 0.1118 mV), because the input
+pair's gm/Id falls as it leaves weak inversion. The unit current therefore
+needs about −790 ppm/K. ``molt_trim_bias`` sums a PTAT share (ten series
+0.5 µm by 4 µm NMOS fingers off the amplifier's bias diode) and a Vbe share
+(Vbe over 14 rppd units, a tenth of it folded into ``tbias``), and the DAC's
+own 70-finger diode divides the sum among the units.
+
+The first cut held the base of a replica npn13G2 at Vbe with a two-stage loop
+around its collector. Transients were right, but an operating point started
+from the end of a transient landed on a state in which the replica's
+collector sat at 50 mV with 0.7 µA still flowing into it, and operating points
+from scratch failed at typical, 0 °C and slow, 105 °C. The replica is now a
+plain diode fed by a tenth of Mp_a, and an NMOS pair with its diode load on
+the resistor side forces the top of the resistor to the diode's level. With
+the resistor at 0 V the pair pulls the PMOS gate low, so the loop starts on
+its own. A 1.35 pF cap_cmim on the PMOS gate sets the loop's dominant pole.
+The first cut with 15 resistor units spanned ±6.37 mV at slow, 0 °C, so one
+unit was taken out.
+
+The step now moves by −1.0 % at typical, +0.7 % at slow and −0.3 % at fast
+from 0 to 105 °C (``comparator`` bench at 0, 55 and 105 °C, extracted
+amplifier), against ±3 %. The span is given in the README's results.
+
+Comparator bench operating points
+---------------------------------
+
+The balance sweeps of the ``comparator`` bench are DC sweeps after the
+transient trials. Started from the last transient point, or from the last
+sweep after a change of code, ngspice's operating point stopped in an npn13G2
+diode fed by a current source alone: first the bench's own input-level diode,
+then the trim bias's diode. The bench now drives the input level from a
+source that follows the core's Vbe, takes each balance point as a fresh
+operating point after a reset, and gives the trim bias's diode a nodeset.
+
+Search started before the core was up
+-------------------------------------
+
+With the reset released 2 µs after the supply ramp at slow, 0 °C, pgate was
+still 0.13 V from its final level when cal rose and moved by 143 mV during the
+search. The SAR now takes the start-up block's sense node, through a kit
+buffer, as ``ready``, and waits for it through a two-flop synchroniser and a
+settle count. With a count of 8 cycles the loop still opened on a sink bias
+68 mV short of its level and pgate moved by 21.7 mV (23.7 mV at 105 °C). With
+16 cycles and the reset released at the end of the ramp, pgate moves by 8.0
+and 9.0 mV at 0 and 105 °C, and the residual offset is within 0.002 mV of
+that with the release at 30 µs (``sensor`` bench, schematic).
+
+Loop bench phase wrap
+---------------------
+
+The hold loop's phase read 254° at typical, 0 °C, one turn away, so its
+margin printed as 434° and the lower of the two margins came from the normal
+loop. The bench now folds every margin into (−180°, 180°], and the hold loop
+reads 74.2° there.
 
 Miller capacitor switch at pgate
 --------------------------------

@@ -3,8 +3,7 @@
 .subckt molt_trim_bias vdd vss pgate ibias tbias
 
 * PTAT share
-* Ten 0.5u/4u fingers in series off the amplifier's bias diode sink about a
-* third of the unit bias at 0 C
+* Ten 0.5u/4u fingers in series off the amplifier's bias diode
 xmp1 tbias ibias sp1 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp2 sp1 ibias sp2 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp3 sp2 ibias sp3 vss sg13_lv_nmos w=0.5u l=4u ng=1
@@ -17,9 +16,11 @@ xmp9 sp8 ibias sp9 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp10 sp9 ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * Vbe reference
-* A tenth of Mp_a into a diode-connected npn13G2
+* A tenth of Mp_a into a diode-connected npn13G2. The diode dissipates under
+* 1 uW, so its self-heating is turned off; that model stopped ngspice's
+* operating point in the comparator bench.
 xpq vq pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
-xq vq vq vss vss npn13G2 Nx=1
+xq vq vq vss vss npn13G2 Nx=1 selft=0
 
 * Vbe follower
 * An NMOS pair forces ve to vq. The diode load sits on the ve side, so with ve
@@ -33,6 +34,7 @@ xna vd vq tail vss sg13_lv_nmos w=2u l=2u ng=1
 xnb db ve tail vss sg13_lv_nmos w=2u l=2u ng=1
 xpb db db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpa vd db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+* 1.35 pF on the PMOS gate sets the loop's dominant pole
 xcomp vd vdd cap_cmim w=30u l=30u
 
 * Vbe over R
