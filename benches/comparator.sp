@@ -11,17 +11,22 @@ bibias vdd ibias i=5u*(temper+273.15)/300.15
 bvbe vdd vbe i=5u*(temper+273.15)/300.15
 xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
 bpgate pgate 0 i=5u*(temper+273.15)/300.15
-xhold pgate pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+xrhold vdd shold 0 rppd w=2u l=160u b=0
+xhold pgate pgate shold vdd sg13_lv_pmos w=48u l=3u ng=8
 
 * trim DAC bias
 xtrimbias vdd 0 pgate ibias tbias molt_trim_bias
 
 * pgate load
 vdrain drain 0 0.7
-xla drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xlb drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xlc drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xls drain pgate vdd vdd sg13_lv_pmos w=2.4u l=3u ng=1
+xrla vdd sla 0 rppd w=2u l=160u b=0
+xrlb vdd slb 0 rppd w=2u l=160u b=0
+xrlc vdd slc 0 rppd w=2u l=160u b=0
+xrls vdd sls 0 rppd w=0.5u l=400u b=0
+xla drain pgate sla vdd sg13_lv_pmos w=48u l=3u ng=8
+xlb drain pgate slb vdd sg13_lv_pmos w=48u l=3u ng=8
+xlc drain pgate slc vdd sg13_lv_pmos w=48u l=3u ng=8
+xls drain pgate sls vdd sg13_lv_pmos w=4.8u l=3u ng=1
 xlh pgate 0 cparasitic c=100f
 
 * trial inputs

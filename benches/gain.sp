@@ -16,7 +16,8 @@ xq vbe vbe 0 0 npn13G2 Nx=1 selft=0
 * offset that the trim current sets, so its value does not bear on the gain.
 itbias tbias 0 130n
 btarget target 0 i=5u*(temper+273.15)/300.15
-xtarget target target vdd vdd sg13_lv_pmos w=24u l=3u ng=4
+xrtarget vdd starget 0 rppd w=2u l=160u b=0
+xtarget target target starget vdd sg13_lv_pmos w=48u l=3u ng=8
 
 * inputs
 vin inp vbe dc 0 ac 1
@@ -32,14 +33,19 @@ cservo servo 0 1
 rservo servo 0 1e10
 
 * pgate load
-* Four core PMOS, the start-up sense device, and 100 fF for the hold amplifier's
-* output and the wiring.
+* Four core mirror devices, each over one rppd of its degeneration's value, the
+* start-up sense device, and 100 fF for the hold amplifier's output and the wiring.
 vdrain drain 0 0.7
-xla drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xlb drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xlc drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xld drain pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=4
-xls drain pgate vdd vdd sg13_lv_pmos w=2.4u l=3u ng=1
+xrla vdd sla 0 rppd w=2u l=160u b=0
+xrlb vdd slb 0 rppd w=2u l=160u b=0
+xrlc vdd slc 0 rppd w=2u l=160u b=0
+xrld vdd sld 0 rppd w=2u l=160u b=0
+xrls vdd sls 0 rppd w=0.5u l=400u b=0
+xla drain pgate sla vdd sg13_lv_pmos w=48u l=3u ng=8
+xlb drain pgate slb vdd sg13_lv_pmos w=48u l=3u ng=8
+xlc drain pgate slc vdd sg13_lv_pmos w=48u l=3u ng=8
+xld drain pgate sld vdd sg13_lv_pmos w=48u l=3u ng=8
+xls drain pgate sls vdd sg13_lv_pmos w=4.8u l=3u ng=1
 xlh pgate 0 cparasitic c=100f
 
 * normal mode at code 64

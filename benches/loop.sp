@@ -17,13 +17,13 @@ vtb0 tb0 0 {vdd}
 bt tk 0 v=temper
 
 * loop, wired as in molt.sp with a probe at each driver of pgate
-xcore vdd 0 pgate va vb ibias molt_core
+xcore vdd 0 pgate va vb ibias vcas molt_core
 xamp vdd 0 inp inn pamp ibias tbias cal calb eq eqb t0 t0 t0 t0 t0 t0 t6 tb0 tb0 tb0 tb0 tb0 tb0 tb6 cmp molt_amp
 xswitch vdd 0 va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd 0 va vb phold molt_hold
 xtrimbias vdd 0 pgate ibias tbias molt_trim_bias
 xstart vdd 0 pgate sense molt_startup
-xout vdd 0 pgate ptat_out molt_output
+xout vdd 0 pgate vcas ptat_out molt_output
 xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 
@@ -31,6 +31,13 @@ xcpgate pgate 0 cparasitic c=30f
 * With sinkhold=1 a 1 F bench capacitor pins the output-stage sink's gate, so
 * the loop is measured without the path from pgate through the sink's bias.
 csinkhold xamp.sink 0 {1e-18 + sinkhold}
+
+* starting point
+* The npn13G2 thermal nodes start at zero rise. Without this the operating point
+* fails at typical and fast, because the self-heating model gets NaN during the
+* first iterations.
+.nodeset v(xcore.xq1.t)=0 v(xcore.xq8nw.t)=0 v(xcore.xq8n.t)=0 v(xcore.xq8ne.t)=0
++ v(xcore.xq8w.t)=0 v(xcore.xq8e.t)=0 v(xcore.xq8sw.t)=0 v(xcore.xq8s.t)=0 v(xcore.xq8se.t)=0
 
 * Tian probes
 * The voltage probe of the driver under test carries the injection; the other

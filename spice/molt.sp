@@ -3,13 +3,13 @@
 .subckt molt vdd vss ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6
 
 * analog blocks
-xcore vdd vss pgate va vb ibias molt_core
+xcore vdd vss pgate va vb ibias vcas molt_core
 xamp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
 xswitch vdd vss va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd vss va vb pgate molt_hold
 xtrimbias vdd vss pgate ibias tbias molt_trim_bias
 xstart vdd vss pgate sense molt_startup
-xout vdd vss pgate ptat_out molt_output
+xout vdd vss pgate vcas ptat_out molt_output
 
 * comparator inverter
 xcomp comp cmp vdd vss sg13g2_inv_1

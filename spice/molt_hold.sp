@@ -3,8 +3,10 @@
 .subckt molt_hold vdd vss va vb pgate
 
 * bias branch
-* One core-sized PMOS finger at a quarter of Mp_a's width gives about 1.25 uA
-xpbias hb pgate vdd vdd sg13_lv_pmos w=6u l=3u
+* A quarter of a core mirror device over four times its degeneration gives
+* about 1.25 uA
+xrbias hs vdd vss rppd w=0.5u l=160u b=0
+xpbias hb pgate hs vdd sg13_lv_pmos w=12u l=3u ng=2
 xnbias hb hb vss vss sg13_lv_nmos w=2u l=4u
 
 * tail, twice the bias branch
@@ -16,10 +18,13 @@ xnin_b hd vb tail vss sg13_lv_nmos w=4u l=2u
 xnin_a pgate va tail vss sg13_lv_nmos w=4u l=2u
 
 * mirror load
-* Same current density as the core PMOS, so the balanced output sits at the
-* core's own pgate level
-xpload_d hd hd vdd vdd sg13_lv_pmos w=6u l=3u
-xpload_o pgate hd vdd vdd sg13_lv_pmos w=6u l=3u
+* Narrow enough that the hold loop rests within about 1 mV of input offset at
+* the core's pgate level. The load takes no degeneration. With a degenerated load of the
+* bias branch's density the amplifier also rests with pgate near 0.2 V and
+* both inputs in triode, because the load can then source no more than the
+* tail sinks.
+xpload_d hd hd vdd vdd sg13_lv_pmos w=3u l=3u ng=1
+xpload_o pgate hd vdd vdd sg13_lv_pmos w=3u l=3u ng=1
 
 xchd hd vss cparasitic c=5f
 .ends molt_hold

@@ -12,9 +12,11 @@ xpref4 nref vss pr3 vdd sg13_lv_pmos w=0.3u l=10u
 xnref nref nref vss vss sg13_lv_nmos w=1.5u l=10u
 
 * current sense
-* A tenth of Mp_a (0.5 uA at 27 C) against a fifth of the reference (about 50 nA),
-* so sense goes high once the core passes about 20 % of its current
-xpsense sense pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
+* A tenth of Mp_a with ten times its degeneration (0.5 uA at 27 C) against a
+* fifth of the reference (about 50 nA), so sense goes high once the core passes
+* about 20 % of its current
+xrsense ss vdd vss rppd w=0.5u l=400u b=0
+xpsense sense pgate ss vdd sg13_lv_pmos w=4.8u l=3u
 xnsink sense nref vss vss sg13_lv_nmos w=0.3u l=10u
 
 * kick inverter, long channel to keep its crossing current small

@@ -17,8 +17,10 @@ xmp9 sp8 ibias sp9 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp10 sp9 ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * Vbe reference
-* A tenth of Mp_a biases the replica npn13G2, whose base holds node ve at Vbe
-xpq vh pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
+* A tenth of Mp_a with ten times its degeneration biases the replica npn13G2,
+* whose base holds node ve at Vbe
+xrq sq vdd vss rppd w=0.5u l=400u b=0
+xpq vh pgate sq vdd sg13_lv_pmos w=4.8u l=3u
 xq vh ve vss vss npn13G2 Nx=1 selft=0
 
 * Vbe loop
