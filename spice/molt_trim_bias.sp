@@ -16,10 +16,11 @@ xmp9 sp8 ibias sp9 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xmp10 sp9 ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * Vbe reference
-* A tenth of Mp_a into a diode-connected npn13G2. The diode dissipates under
-* 1 uW, so its self-heating is turned off; that model stopped ngspice's
-* operating point in the comparator bench.
-xpq vq pgate vdd vdd sg13_lv_pmos w=2.4u l=3u
+* A tenth of Mp_a with ten times its degeneration into a diode-connected
+* npn13G2. The diode dissipates under 1 uW, so its self-heating is turned off;
+* that model stopped ngspice's operating point in the comparator bench.
+xrq sq vdd vss rppd w=0.5u l=400u b=0
+xpq vq pgate sq vdd sg13_lv_pmos w=4.8u l=3u
 xq vq vq vss vss npn13G2 Nx=1 selft=0
 
 * Vbe follower
