@@ -77,9 +77,10 @@ let pmain = 180/pi*cph(tmain)
 meas ac fc_main when gmain=0 fall=1
 meas ac ph_main find pmain at=$&fc_main
 meas ac dc_main find gmain at=10
-* Fold each margin into (-180, 180], because cph can start a whole turn away.
-let pm_main = 180 + ph_main
-let pm_main = pm_main - 360*(pm_main gt 180) + 360*(pm_main le -180)
+* Take each margin as the distance of the loop's phase from -180 deg, because
+* cph can start a whole turn away.
+let pm_main = ph_main - 360*floor((ph_main + 180)/360)
+let pm_main = 180 - abs(pm_main)
 echo "pm_main_deg = $&pm_main"
 set pm_main_value = "$&pm_main"
 echo "crossover_main_hz = $&fc_main"
@@ -107,8 +108,8 @@ let phold = 180/pi*cph(thold)
 meas ac fc_hold when ghold=0 fall=1
 meas ac ph_hold find phold at=$&fc_hold
 meas ac dc_hold find ghold at=10
-let pm_hold = 180 + ph_hold
-let pm_hold = pm_hold - 360*(pm_hold gt 180) + 360*(pm_hold le -180)
+let pm_hold = ph_hold - 360*floor((ph_hold + 180)/360)
+let pm_hold = 180 - abs(pm_hold)
 echo "pm_hold_deg = $&pm_hold"
 echo "crossover_hold_hz = $&fc_hold"
 echo "loop_gain_hold_db = $&dc_hold"
@@ -136,8 +137,8 @@ let gsink = db(tsink)
 let psink = 180/pi*cph(tsink)
 meas ac fc_sink when gsink=0 fall=1
 meas ac ph_sink find psink at=$&fc_sink
-let pm_sink = 180 + ph_sink
-let pm_sink = pm_sink - 360*(pm_sink gt 180) + 360*(pm_sink le -180)
+let pm_sink = ph_sink - 360*floor((ph_sink + 180)/360)
+let pm_sink = 180 - abs(pm_sink)
 echo "pm_sink_held_deg = $&pm_sink"
 echo "crossover_sink_held_hz = $&fc_sink"
 

@@ -305,6 +305,90 @@ share was sized against, so the typical line tilted from −1.65 °C at 0 °C to
 the larger mirrors with a new rsil share and slope fit, and a smaller
 residual offset; this stays open as ``mirror_mismatch_yield``.
 
+Attempt 2, kept: every pgate device over rppd degeneration (four 2 µm by
+40 µm units, about 21 kΩ, under Mp_a, Mp_b and Mp_out), which drops about
+twice the voltage across R1 and cuts each mirror's sensitivity to its own
+threshold by about 2.8, with Mp_a, Mp_b, Mp_bias and Mp_out at 48 µm by 3 µm
+(twice the old area) and R1 and R_out built from 2 µm by 20 µm units. Together
+with the cascode of the next note, 20 of 20 samples at typical, 105 °C lie
+within ±2.5 °C (rms 0.79 °C, worst +1.48 °C), and the lowest phase margin is
+83.5° (``sensor`` and ``loop`` benches, schematic). No third attempt was
+needed.
+
+Reading moved with the supply
+-----------------------------
+
+At ss with wcs passives, 0 °C, the temperature error was +1.32 °C at 1.08 V
+and −0.32 °C at 1.32 V, because Mp_b worked at 0.33 V drain-source and Mp_out
+at 0.63 V, where the output conductance is far from linear. A step of the
+processor's supply moved the reading by 5 to 7 °C/V. Mp_a, Mp_b and Mp_out now
+carry 25 µm by 1 µm cascodes on one shared gate, ``vcas``, from a 5 µm by 1 µm
+diode fed by an NMOS finger off ibias, so the three mirror devices see equal
+drain voltages. The sensitivity at 0 °C fell from −5.2 to +0.9 °C/V at tt and
+from −7.5 to −1.3 °C/V at ss (``sensor`` bench at 1.08 and 1.32 V, schematic).
+
+Three failures were met on the way. With a cascode on Mp_bias as well, the
+core stayed off at typical, 0 °C, because ``vcas`` waits for ibias and ibias
+for ``vcas``, so Mp_bias has none. A degenerated load in the hold amplifier
+let pgate rest near 0.2 V with both inputs in triode, so its load stays
+undegenerated. The loop bench's operating point failed at typical and fast
+when the npn13G2 self-heating model returned NaN, so the bench starts the
+thermal nodes at zero with a nodeset.
+
+The mirrors work at the edge of saturation at the cold and hot ends of the
+slow corner. At ss, 1.08 V, 105 °C Mp_out has 0.162 V against a Vdsat of
+0.164 V, and its cascode 0.164 V against 0.154 V (finding F9), taken from the
+first cut of the cascode. The equal drain voltages keep the ratio right there,
+but F9's margin of 0.15 V above Vdsat is not met.
+
+The cascode also removed the mirror's drain-voltage term, which had done two
+thirds of the cancelling of the npn13G2's ΔVbe growth (see the first note),
+so the rsil share had to rise from 1.9 % to about 6 % of R1. The error with
+rsil and rppd skewed scales with that share.
+
+Comparator memory from the parked Miller capacitor
+--------------------------------------------------
+
+On the extracted amplifier the ``comparator`` bench reads a trial 50 µV
+beyond the threshold wrong after a ±3.2 mV trial at every corner, while the
+schematic reads it right. During calibration the 4 pF Miller capacitor's y
+plate is parked on x, so x settles slowly after a large trial and is still
+about 135 µV off when eq releases, and the replica carries that onto the sink
+node. The wiring itself is not the cause: grounding every coupling between
+the sensitive trunks moved the memory only from −65 and +38 µV to −53 and
++35 µV at typical, 105 °C.
+
+Parking the plate on a level of its own (a diode a third of xm3's width on
+0.5 µA) cut the memory to +9 and −19 µV and read every trial right at the
+three corners at 0 and 105 °C. It also moved the search's decision by 0.05 to
+0.08 mV towards a lower code at typical and fast, because parking on x had
+been hiding part of the search bias of the next note, and the rsil and rppd
+skew row then read +3.01 °C at typical, 105 °C. That change was not kept.
+Leaving the plate unparked made it float 0.15 to 0.26 V above y at 105 °C and
+stopped the bench's operating point at slow, 0 °C.
+
+Search biased by the comparator stage's level
+---------------------------------------------
+
+Every nominal residual offset lay between −0.006 and −0.091 mV. Stepping a
+source in series with the amplifier's input in copies of the ``sensor`` deck
+put the centre of the decision window at −0.090 mV at slow, 0 °C, −0.037 mV at
+typical, 0 °C and +0.007 mV at fast, 0 °C (schematic), against a step of
+0.11 to 0.13 mV. After equalize, the comparator stage's diode level on y sits
+1.4 to 2.45 mV below the closed-loop y, because xm8 sees about 0.2 V less
+source-drain voltage than xm6, and the first stage gains only about 27. The
+inverter's trip pulls the other way by an amount that grows with the supply.
+The half-step unit has the right sign and size, and the SAR's timing reaches
+only the 0.01 mV of kickback on y.
+
+While eq shorts y to cmp, cmp rests at y, 70 to 100 mV above pgate, so xm8
+cannot see xm6's drain voltage. Centring the window within ±0.02 mV at every
+corner needs a level shift in the equalize loop and a reset of cmp to the
+inverter's own trip, which moves the inverter into the drawn amplifier. This
+is open. Note also that the nominal residual lands wherever the code levels
+fall, up to half a step from zero even with a centred window: at slow, 0 °C
+codes 62, 63 and 64 give +0.068, −0.042 and −0.152 mV.
+
 Run time
 --------
 

@@ -4,14 +4,16 @@ Design review
 The plan of MOLT was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case,
 and the plan was fixed before any circuit was drawn. A second reading of the
-fixed plan added the cases S1 to S4. No limit of the specification was eased
+fixed plan added the cases S1 to S4, and a review of the netlists and of runs
+off the three corners added R1 to R3. No limit of the specification was eased
 for any of them.
 
 The last column names the bench or run that covers each finding and what it
 showed. Where that column says *open*, the covering run has not been made yet
 or has not met its aim, and the item stands in ``signoff/pending``. Figures
 marked *last whole run* come from the last whole ``signoff run
-signoff/molt.toml`` on the schematic; no block is drawn yet.
+signoff/molt.toml``, in which molt_amp with its trim DAC is extracted from its
+layout and every other block is a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +66,22 @@ signoff/molt.toml`` on the schematic; no block is drawn yet.
      - blocks the main figure in use
      - DAC units from a temperature-flat current (a PTAT share and a Vbe/R
        share).
-     - open. The first-cut DAC takes its unit current from the amplifier
-       bias.
+     - ``molt_trim_bias`` (design notes). ``comparator`` bench, extracted
+       amplifier: the step moves by −1.0 % at typical, +2.3 % at slow and
+       −0.3 % at fast from 0 to 105 °C against ±3 %. Rows ``trim_span``
+       (span at least ±6.4 mV at every corner at 0 and 105 °C) and
+       ``trim_drift`` (see S2).
    * - F5
      - The loop factor gm(Mp)·R1 is 0.7 to 1.6, so the loop crosses at up to
        1.6 times the amplifier's GBW and the planned margin shrinks.
      - costs phase_margin
      - GBW and Cc sized for a loop factor of 1.6.
-     - ``loop`` bench: crossover 0.81 to 0.97 MHz, DC loop gain 46 to
-       48 dB, margin 79° to 84° over the corners at 0 and 105 °C.
+     - ``loop`` bench at every corner at 0 and 105 °C: crossover 0.74 to
+       1.16 MHz, margin 79.8° to 84.6° for the normal loop. The DC loop gain
+       reads 46 to 50 dB with the hold amplifier in parallel, which carries
+       about 21 dB of it in normal mode, and 67.9 to 70.7 dB with the hold
+       amplifier cut at AC (``loop_gain_main_hold_cut_db``). Run before the
+       cascode of R1.
    * - F6
      - A sink biased from pgate closes a positive loop through the output
        stage and costs 18° to 45° of margin.
@@ -109,7 +118,11 @@ signoff/molt.toml`` on the schematic; no block is drawn yet.
        0.5 % at ss, 1.08 V, 105 °C.
      - costs margin
      - ptat_out below 0.65 V at 105 °C, core Vdsat at most 0.12 V.
-     - open. Run with the corners.
+     - Mp_out is cascoded (R1), so its ratio no longer depends on its drain
+       voltage. At ss, 1.08 V, 105 °C Mp_out has 0.162 V against a Vdsat of
+       0.164 V and its cascode 0.164 V against 0.154 V (design notes), so
+       the 0.15 V margin above Vdsat is not met. Row ``supply_error`` at
+       1.08 V covers the reading there. Open and listed.
    * - F10
      - An ADC capacitor that starts from 0 V and tracks for 1 µs leaves
        13 mV, about 6 °C.
@@ -132,11 +145,12 @@ signoff/molt.toml`` on the schematic; no block is drawn yet.
      - costs margin
      - DC gain of at least 80 dB at every corner, and a half-step offset
        during the search so the code rounds.
-     - ``gain`` bench: 70.2 to 72.5 dB at slow, 0 and 105 °C, so the 80 dB
-       target is not met (design notes) while the locked 60 dB is. The
-       half-step unit is built. Last whole run: the residual offset is
-       −0.006 to −0.009 mV at fast, −0.056 to −0.063 mV at typical and
-       −0.031 to −0.058 mV at slow.
+     - ``gain`` bench on the extracted amplifier: 70.2 to 72.6 dB at slow,
+       0 and 105 °C, so the 80 dB target is not met (design notes) while the
+       locked 60 dB is. The half-step unit is built. The ``comparator``
+       bench's static threshold at code 64 is +17 to +24 µV at fast, −22 to
+       −45 µV at slow. The search's decision window is off centre by up to
+       −0.09 mV (R2). Open and listed.
    * - F13
      - A DAC bit made with m= shares one mismatch draw, and the MSB is
        non-monotonic in about 30 % of samples.
@@ -153,14 +167,18 @@ signoff/molt.toml`` on the schematic; no block is drawn yet.
        pair), counted in C(pgate).
      - Row ``mirror_mismatch_yield`` of the project's configuration: 20
        samples at typical, 105 °C with npn mismatch off must read within
-       ±2.5 °C in 19. Last whole run: 17 of 20 (rms 1.95 °C, worst
-       −3.91 °C), so the case holds. Open and listed; one attempt with six
-       times the mirror area is in the design notes.
+       ±2.5 °C in 19. Before the repair: 17 of 20 (rms 1.95 °C, worst
+       −3.91 °C), so the case held. With the degenerated, cascoded mirrors
+       of the second attempt (design notes): 20 of 20, rms 0.79 °C, worst
+       +1.48 °C (schematic).
    * - S2
      - No run calibrates at one temperature and reads at another.
      - blocks the main figure in use
      - As F4.
-     - open, with F4.
+     - Row ``trim_drift``: the command bench ``benches/trim_drift.py``
+       calibrates at 0 °C and reads the residual offset at 105 °C with that
+       code, and the reverse, within one mismatch sample. At least 19 of 20
+       samples at slow must stay within 0.3 mV both ways.
    * - S3
      - rsil and rppd are set by different process steps. With rsil 10 % high
        and rppd 10 % low, R1/R_out moves by 1.2 % at the planned 6 % share.
@@ -180,3 +198,37 @@ signoff/molt.toml`` on the schematic; no block is drawn yet.
      - ``loop`` bench, last whole run: 92° to 97° for the hold loop at
        every corner at 0 and 105 °C, against 79° to 84° for the normal
        loop.
+   * - R1
+     - The reading moves with the supply at the cold end: +1.32 °C at 1.08 V
+       and −0.32 °C at 1.32 V at ss with wcs passives, 0 °C, because Mp_b
+       and Mp_out work at 0.33 V and 0.63 V drain-source. A supply step in
+       the processor moves the reading by 5 to 7 °C/V.
+     - costs temperature_error in use
+     - Mp_a, Mp_b and Mp_out cascoded from one gate, so their drain
+       voltages are equal, with a new rsil share and slope fit.
+     - Row ``supply_error`` of the project's configuration: every corner at
+       1.08 and 1.32 V, 0 and 105 °C, within ±2.5 °C. The sensitivity at
+       0 °C fell from −5.2 to +0.9 °C/V at tt and from −7.5 to −1.3 °C/V at
+       ss (design notes).
+   * - R2
+     - The search is biased negative: every nominal residual lies between
+       −0.006 and −0.091 mV, and the decision window's centre sits at
+       −0.090 mV at slow, 0 °C.
+     - costs residual_offset margin
+     - Centre the window within ±0.02 mV at every corner.
+     - Open and listed. The comparator stage's level on y sits 1.4 to
+       2.45 mV below the closed loop's, and the fix needs a level shift in
+       the equalize loop and the inverter inside the drawn amplifier (design
+       notes). ``residual_offset`` row, last whole run.
+   * - R3
+     - The search does not wait for the core. With rst_n released 2 µs
+       after the ramp at slow, 0 °C, pgate moves by 143 mV during the
+       search.
+     - costs residual_offset
+     - The SAR takes ``ready`` from the start-up block's sense node through
+       a kit buffer, synchronises it and waits 16 clock cycles.
+     - Rows ``residual_offset_early_release`` and
+       ``temperature_error_early_release``: rst_n released at the end of the
+       ramp, slow, 0 and 105 °C. ``sensor`` bench, schematic: pgate moves by
+       8.0 and 9.0 mV, and the residual is within 0.002 mV of that with the
+       release at 30 µs.

@@ -9,10 +9,14 @@ keeps within ±2.5 °C of its ideal line at every corner with no trim at test.
 Two npn13G2 branches at a 1:8 emitter ratio are forced to equal currents by a
 two-stage Miller amplifier, so the current through R1 is ΔVbe/R1. A mirrored
 copy of that current through R_out, made of the same resistor units, gives
-`ptat_out`. At power-up a SystemVerilog SAR opens the loop, reads the
-amplifier's first stage as a comparator through a kit inverter, and sets a
-7-bit trim DAC that nulls the amplifier's offset. A small hold amplifier keeps
-the core biased while the loop is open.
+`ptat_out`. The mirror devices are degenerated with rppd and cascoded from one
+gate, so their drain voltages, and with them the reading, do not follow the
+supply. At power-up a SystemVerilog SAR waits for the core to report `ready`,
+opens the loop, reads the amplifier's first stage as a comparator through a
+kit inverter, and sets a 7-bit trim DAC that nulls the amplifier's offset. The
+DAC's unit current is a PTAT share plus a Vbe/R share, so its step stays
+within ±3 % over temperature and a code found cold still fits when the die is
+hot. A small hold amplifier keeps the core biased while the loop is open.
 
 ```
  vdd ──┬──────────┬──────────┬───────────┬────────────┬──────────────┐
@@ -66,6 +70,49 @@ corner and in every sample. The kit's npn13G2 mismatch model draws a 10 %
 area spread for every device, so the residual-offset samples read up to
 23 °C off; as the architecture sets out, no row binds that term.
 
+## Layout
+
+![molt_amp layout](doc/molt_amp_layout.png)
+
+molt_amp with its trim DAC is drawn by `layout/molt_amp.tcl` from the kit's
+device generators in Magic and measures 209.20 µm by 216.06 µm (45,200 µm²).
+The input pair is drawn A B B A around its tail with dummies at both ends,
+the mirror load is interleaved the same way, and the two halves of the
+output-stage sink and of its cascode flank those of the replica. The DAC's 127
+binary units, the half-step unit and the 70 fingers of its bias diode sit in
+one array of 11 rows by 18, each binary group spread point-symmetrically
+through it, inside a ring of dummy units.
+`signoff run signoff/molt_amp.toml` finds no DRC error and an LVS match (187
+devices, 26 ports), and every row of `signoff/molt.toml` runs with this
+extracted amplifier. `layout/check_rules.py` measures the kit's LU.b rule and
+the space beside wide lines on Metal1 to Metal5 and TopMetal2 on the GDS.
+
+## Interface
+
+The analog macro `molt` (`spice/molt.sp`) and the SAR `molt_sar`
+(`rtl/molt_sar.sv`) are placed side by side. The SAR's `trim`, `cal` and `eq`
+outputs drive the macro's `sar_*` pins, and the macro's `comp` and `ready`
+drive the SAR.
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| vdd, vss | molt | supply | 1.08 to 1.32 V |
+| ptat_out | molt | analog out | PTAT voltage, read as T = V(ptat_out)/S − 273.15 °C with S = 1.553187 mV/K. The ADC must track it for at least 2.5 µs on its 2 pF |
+| ready | molt | out | High once the core carries about a fifth of its current |
+| comp | molt | out | Comparator decision, high while the code must still rise |
+| sar_cal, sar_eq, sar_t0 to sar_t6 | molt | in | From the SAR's `cal`, `eq` and `trim[6:0]` |
+| clk | molt_sar | in | 1 MHz calibration clock |
+| rst_n | molt_sar | in | Asynchronous reset, low during power-up |
+| done | molt_sar | out | High two cycles after the loop closes |
+
+You can release `rst_n` at any time after vdd is valid, even before the
+supply ramp ends. Until `ready` has been high for 16 clock cycles the SAR holds
+code 64 with the loop closed and `cal` low, so the core starts and settles as
+in normal operation. The search then takes 12 cycles, and `done` rises about
+12.5 µs after the later of the release and the end of that wait. Read
+`ptat_out` only after `done`. A drop of `ready` or a low pulse on `rst_n`
+restarts the sequence.
+
 ## Getting started
 
 On a fresh machine these two commands do all the set-up that they need:
@@ -85,7 +132,9 @@ unknown corner, or a supply or temperature outside them, stops with an error.
 | `make slope` | refits the slope constant S from the typical runs into `benches/slope.inc` |
 | `make cosim` | builds the SAR's co-simulation library with Verilator (`ngspice vlnggen`) |
 | `make logic` | the SAR's self-checking bench and reset test in Icarus |
-| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; each stops with an error and stands in `signoff/pending` |
+| `make layout` | draws molt_amp with its trim DAC from `layout/molt_amp.tcl` in Magic into `build/layout/molt_amp.gds` |
+| `make extract` | runs `signoff extract` on the drawn amplifier and prints the LVS match and the wiring capacitance |
+| `make model`, `make datasheet` | not built yet; each stops with an error and stands in `signoff/pending` |
 
 ## Sign-off
 
@@ -105,6 +154,7 @@ the Debian packages it needs and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and the top level `molt.sp` |
+| `layout/` | the Magic script that draws molt_amp with its trim DAC, and the rule check |
 | `rtl/` | the SAR and its co-simulation wrapper |
 | `benches/` | one ngspice deck for each bench, and the slope constant |
 | `model/` | the slope fit |
