@@ -26,6 +26,8 @@ array set size {
     xccyp    {pmos 4    0.13 1}
     xpkyn    {nmos 0.5  0.13 1}
     xpkyp    {pmos 0.5  0.13 1}
+    xmpark   {pmos 6.6  2    1}
+    xmparkn  {nmos 1    4    1}
     xmpbias  {pmos 2.4  3    1}
     xmpbiasn {nmos 1    4    1}
     xmcasp   {pmos 1.2  3    1}
@@ -151,6 +153,7 @@ row nmos {
     {xmtail   3 {tail vss tail vss} ibias}
     {xmbias   5 {ibias vss ibias vss ibias vss} ibias}
     {xmpbiasn 1 {pbias vss} ibias}
+    {xmparkn  1 {park vss} ibias}
     {xmcasn   1 {cas low} cas}
     {xmcasl   1 {low vss} low}
 }
@@ -159,7 +162,7 @@ row nmos {
 # xmrn sits between the two halves of xm7, and xmrc between the halves of xmc7.
 row nmos {
     {xccyn    1 {ccy y} calb}
-    {xpkyn    1 {ccy x} cal}
+    {xpkyn    1 {ccy park} cal}
     {xm7      1 {vss vss} vss}
     {xm7      4 {d7 s7 d7 s7 d7} sink}
     {xmrn     1 {drep srn} rep}
@@ -186,7 +189,8 @@ row pmos {
     {xm3      4 {x vdd y vdd x} x}
     {xm3      1 {vdd vdd} vdd}
     {xccyp    1 {ccy y} cal}
-    {xpkyp    1 {ccy x} calb}
+    {xpkyp    1 {ccy park} calb}
+    {xmpark   1 {park vdd} park}
     {xeqp     1 {cmp y} eqb}
     {xmr      1 {top sr} x}
     {xmenr    1 {sr vdd} vss}

@@ -65,9 +65,14 @@ xccyn ccy calb y vss sg13_lv_nmos w=2u l=0.13u ng=1
 xccyp ccy cal y vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * Miller capacitor parking
-* During calibration the y plate rests on x, the level y returns to at close.
-xpkyn ccy cal x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpkyp ccy calb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* During calibration the y plate rests on park, a copy of the level of x. Parking
+* it on x itself loaded x with 4 pF, so x settled too slowly after a large trial
+* and the comparator remembered the trial.
+xpkyn ccy cal park vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpkyp ccy calb park vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* a third of xm3 at a third of its current (0.5 uA), so park sits near x
+xmpark park park vdd vdd sg13_lv_pmos w=6.6u l=2u ng=1
+xmparkn park ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
 
 * cascode bias
 * The NMOS gain is near 35 at any length, so every sink is cascoded.
