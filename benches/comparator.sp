@@ -71,9 +71,10 @@ xinv comp cmp vdd 0 sg13g2_inv_1
 xload sample comp vdd 0 sg13g2_buf_1
 
 * first guess for the trim bias's diode
-* Without it an operating point after a reset still stopped now and then in
-* that npn13G2 at 0 C. The guess is its level at 0 C, and the operating points
-* run at reltol=1e-4, which moves the step by less than 0.1 %.
+* Without it, and without 1 TOhm from every node to ground (rshunt), an operating
+* point after a reset still stopped now and then in that npn13G2 at 0 C. The
+* guess is its level at 0 C. The operating points run at reltol=1e-4, which
+* moved the step by less than 0.1 %, and rshunt loads no node by more than 1.4 pA.
 .nodeset v(xtrimbias.vq)=0.70 v(xtrimbias.ve)=0.70
 
 .control
@@ -182,7 +183,7 @@ foreach code 0 1 63 64 126 127
     set off6 = "$&level"
     foreach side 0 1
         reset
-        option reltol=1e-4
+        option reltol=1e-4 rshunt=1e12
         alter @vclkoff[dc] = $clk_low
         alter @vt0[dc] = $on0
         alter @vtb0[dc] = $off0
@@ -224,7 +225,7 @@ echo "balance_64_uv = $&balance_64"
 * The static threshold is interpolated from 5 uV steps. A finer sweep stalls in the
 * operating point at the comparator's trip at ss and 0 C.
 reset
-option reltol=1e-4
+option reltol=1e-4 rshunt=1e12
 alter @vclkoff[dc] = $clk_low
 alter @vt0[dc] = 0
 alter @vtb0[dc] = $vh

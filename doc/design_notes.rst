@@ -99,7 +99,10 @@ sweep after a change of code, ngspice's operating point stopped in an npn13G2
 diode fed by a current source alone: first the bench's own input-level diode,
 then the trim bias's diode. The bench now drives the input level from a
 source that follows the core's Vbe, takes each balance point as a fresh
-operating point after a reset, and gives the trim bias's diode a nodeset.
+operating point after a reset, gives the trim bias's diode a nodeset at its
+0 °C level, and adds 1 TΩ from every node to ground (ngspice's ``rshunt``)
+for these operating points. Without the last, one point in a few still
+stopped at fast, 0 °C.
 
 Search started before the core was up
 -------------------------------------
@@ -119,8 +122,20 @@ Loop bench phase wrap
 
 The hold loop's phase read 254° at typical, 0 °C, one turn away, so its
 margin printed as 434° and the lower of the two margins came from the normal
-loop. The bench now folds every margin into (−180°, 180°], and the hold loop
-reads 74.2° there.
+loop. The bench now takes each margin as the distance of the loop's phase
+from −180°, and the hold loop read 74.2° there.
+
+Hold loop margin after the cascode
+----------------------------------
+
+With the degenerated, cascoded mirrors the hold loop's gain fell to 21 to
+26 dB, and its crossover (150 to 550 kHz) met a sharp phase rise between 180
+and 560 kHz. At fast, 105 °C its phase came within 9.6° of −180° (``loop``
+bench, extracted amplifier). The rise came through the Miller capacitor,
+whose y plate was parked on x during calibration, so pgate reached the first
+stage and the sink's replica through 4 pF. With the plate parked on a level of
+its own (next note) the hold loop reads 102° to 106° at typical and fast, 0
+and 105 °C.
 
 Miller capacitor switch at pgate
 --------------------------------
@@ -358,14 +373,16 @@ node. The wiring itself is not the cause: grounding every coupling between
 the sensitive trunks moved the memory only from −65 and +38 µV to −53 and
 +35 µV at typical, 105 °C.
 
-Parking the plate on a level of its own (a diode a third of xm3's width on
-0.5 µA) cut the memory to +9 and −19 µV and read every trial right at the
-three corners at 0 and 105 °C. It also moved the search's decision by 0.05 to
+The plate is now parked on a level of its own, ``park``, set by a 6.6 µm by
+2 µm PMOS diode (a third of xm3's width) on 0.5 µA from an NMOS on ibias. That
+cut the memory to +9 and −19 µV and read every trial right at the three
+corners at 0 and 105 °C. It also moved the search's decision by 0.05 to
 0.08 mV towards a lower code at typical and fast, because parking on x had
-been hiding part of the search bias of the next note, and the rsil and rppd
-skew row then read +3.01 °C at typical, 105 °C. That change was not kept.
-Leaving the plate unparked made it float 0.15 to 0.26 V above y at 105 °C and
-stopped the bench's operating point at slow, 0 °C.
+been hiding part of the search bias of the next note. At fast the search now
+ends at code 62 with +0.20 to +0.21 mV of residual offset (``sensor`` bench,
+extracted amplifier), while slow is unchanged. Leaving the plate unparked made
+it float 0.15 to 0.26 V above y at 105 °C and stopped the bench's operating
+point at slow, 0 °C.
 
 Search biased by the comparator stage's level
 ---------------------------------------------
@@ -388,6 +405,23 @@ inverter's own trip, which moves the inverter into the drawn amplifier. This
 is open. Note also that the nominal residual lands wherever the code levels
 fall, up to half a step from zero even with a centred window: at slow, 0 °C
 codes 62, 63 and 64 give +0.068, −0.042 and −0.152 mV.
+
+On the extracted amplifier with the cascoded core, 18 of 20 samples at slow
+met 0.3 mV (samples 4 and 19 at −0.308 and −0.348 mV, mean −0.14 mV), against
+the 19 that the specification asks for. Three attempts to move the decision
+at slow were recorded, each on the extracted amplifier, nominal, slow and
+fast at 0 and 105 °C:
+
+1. The comparator's kit inverter replaced by a NOR2 with one input on vss,
+   for a lower trip. Codes and residuals did not move (slow code 63, −0.079
+   and −0.101 mV).
+2. The Miller plate parked on its own level (previous note). Slow did not
+   move, and fast went from code 63 to 62.
+3. xm8 made 3 % and 6 % wider, so that its level on y rises towards the
+   closed loop's. At slow, 0 °C the code stayed at 63 (−0.080 mV), and at 6 %
+   slow, 105 °C moved to code 62 (+0.011 mV).
+
+The second was kept for the hold loop and the comparator's memory.
 
 Run time
 --------
