@@ -86,9 +86,12 @@ its own. A 1.35 pF cap_cmim on the PMOS gate sets the loop's dominant pole.
 The first cut with 15 resistor units spanned ±6.37 mV at slow, 0 °C, so one
 unit was taken out.
 
-The step now moves by −1.0 % at typical, +0.7 % at slow and −0.3 % at fast
-from 0 to 105 °C (``comparator`` bench at 0, 55 and 105 °C, extracted
-amplifier), against ±3 %. The span is given in the README's results.
+From 0 to 105 °C the step now moves from 0.1199 to 0.1204 mV at typical
+(+0.4 %), from 0.1049 to 0.1074 mV at slow (+2.4 %) and from 0.1367 to
+0.1381 mV at fast (+1.0 %), against ±3 % (``signoff sim signoff/molt.toml
+comparator --corner typical,slow,fast --at temp=0,105``, extracted
+amplifier). The span either side of code 64 is ±6.70 mV at slow, 0 °C and
+more everywhere else.
 
 Comparator bench operating points
 ---------------------------------
@@ -422,6 +425,43 @@ fast at 0 and 105 °C:
    slow, 105 °C moved to code 62 (+0.011 mV).
 
 The second was kept for the hold loop and the comparator's memory.
+
+Crossings of process and passives
+---------------------------------
+
+The three corners pair ss with wcs passives and npn13G2 and ff with bcs ones.
+The crossed pairs were run once, outside CI, at 0 and 105 °C, on the
+extracted amplifier before the curvature change of the skew note: ss with bcs
+passives and npn13G2 at 1.08 V (``ss_bcs``) and ff with wcs ones at 1.32 V
+(``ff_wcs``), with each block's own bench, through a scratch configuration
+that adds the two corners to ``signoff/molt.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_bcs, 0 / 105 °C
+     - ff_wcs, 0 / 105 °C
+   * - ``sensor`` temperature error
+     - +0.05 / −0.25 °C
+     - +1.81 / +1.85 °C
+   * - ``sensor`` supply current
+     - 38.8 / 53.8 µA
+     - 41.7 / 57.9 µA
+   * - ``gain`` DC gain
+     - 73.3 / 71.1 dB
+     - 75.1 / 72.9 dB
+   * - ``loop`` lower margin
+     - 85.6° / 84.2°
+     - 84.1° / 84.5°
+   * - ``startup`` settling
+     - 20.5 / 18.8 µs
+     - 14.8 / 12.9 µs
+
+Every block works at both crossings and every row holds. The supply current
+at ff_wcs, 105 °C comes within 2.1 µA of its 60 µA limit, and the step of
+pgate at close reaches 19 mV there. The rsil and rppd skew at typical is
+covered by the ``resistor_skew_error`` row in CI.
 
 Run time
 --------

@@ -67,8 +67,8 @@ layout and every other block is a schematic.
      - DAC units from a temperature-flat current (a PTAT share and a Vbe/R
        share).
      - ``molt_trim_bias`` (design notes). ``comparator`` bench, extracted
-       amplifier: the step moves by −1.0 % at typical, +2.3 % at slow and
-       −0.3 % at fast from 0 to 105 °C against ±3 %. Rows ``trim_span``
+       amplifier: the step moves by +0.4 % at typical, +2.4 % at slow and
+       +1.0 % at fast from 0 to 105 °C against ±3 %. Rows ``trim_span``
        (span at least ±6.4 mV at every corner at 0 and 105 °C) and
        ``trim_drift`` (see S2).
    * - F5
