@@ -16,7 +16,7 @@ xrhold vdd shold 0 rppd w=2u l=160u b=0
 xhold pgate pgate shold vdd sg13_lv_pmos w=48u l=3u ng=8
 
 * trim DAC bias
-xtrimbias vdd 0 pgate ibias tbias molt_trim_bias
+xtrimbias vdd 0 pgate ibias tbias drain molt_trim_bias
 
 * pgate load
 vdrain drain 0 0.7

@@ -60,16 +60,14 @@ xq8se ne ne vss vss npn13G2 Nx=1
 
 * R1
 * Four rppd units of the output resistor's size, so the unit end effects cancel
-* in R_out/R1. Units of 2u by 20u match to about 0.24 % each.
+* in R_out/R1. Units of 2u by 20u match to about 0.24 % each. R1 holds no
+* rsil, so that the reading does not move when the two sheets part. The growth
+* of delta-Vbe with temperature is cancelled by the Vbe share that
+* molt_trim_bias adds to ptat_out.
 xr1a vb r1b vss rppd w=2u l=20u b=0
 xr1b r1b r1c vss rppd w=2u l=20u b=0
 xr1c r1c r1d vss rppd w=2u l=20u b=0
-xr1d r1d r1s vss rppd w=2u l=20u b=0
-* The rsil share (about 6 % of R1) gives R_out/R1 a negative temperature
-* coefficient, which cancels the growth of delta-Vbe with temperature. Note
-* that the output error then moves by about 0.28 C per percent of rsil sheet
-* resistance against rppd at 105 C.
-xr1s r1s ne vss rsil w=0.5u l=48u b=0
+xr1d r1d ne vss rppd w=2u l=20u b=0
 
 * wire loads
 xcva va vss cparasitic c=10f

@@ -11,7 +11,8 @@ xmpout dout pgate so vdd sg13_lv_pmos w=48u l=3u ng=8
 xmcout ptat_out vcas dout vdd sg13_lv_pmos w=25u l=1u ng=5
 
 * R_out
-* 36 units of R1's rppd unit keep ptat_out near 0.59 V at 105 C
+* 33 units of R1's rppd unit keep ptat_out near 0.6 V at 105 C, with the Vbe
+* share from molt_trim_bias
 xrout1 ptat_out o2 vss rppd w=2u l=20u b=0
 xrout2 o2 o3 vss rppd w=2u l=20u b=0
 xrout3 o3 o4 vss rppd w=2u l=20u b=0
@@ -44,10 +45,7 @@ xrout29 o29 o30 vss rppd w=2u l=20u b=0
 xrout30 o30 o31 vss rppd w=2u l=20u b=0
 xrout31 o31 o32 vss rppd w=2u l=20u b=0
 xrout32 o32 o33 vss rppd w=2u l=20u b=0
-xrout33 o33 o34 vss rppd w=2u l=20u b=0
-xrout34 o34 o35 vss rppd w=2u l=20u b=0
-xrout35 o35 o36 vss rppd w=2u l=20u b=0
-xrout36 o36 vss vss rppd w=2u l=20u b=0
+xrout33 o33 vss vss rppd w=2u l=20u b=0
 
 * wire load
 xcout ptat_out vss cparasitic c=20f

@@ -1,6 +1,6 @@
 * MOLT trim DAC bias
 
-.subckt molt_trim_bias vdd vss pgate ibias tbias
+.subckt molt_trim_bias vdd vss pgate ibias tbias ctat
 
 * PTAT share
 * Ten 0.5u/4u fingers in series off the amplifier's bias diode
@@ -38,6 +38,12 @@ xpa vd db vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 * 1.35 pF on the PMOS gate sets the loop's dominant pole
 xcomp vd vdd cap_cmim w=30u l=30u
 
+* start-up clamp
+* Conducts while ve or vd lies a threshold below the diode, so the loop starts
+* with the core instead of slewing vd on the 60 nA tail (17 us at slow, 0 C).
+* It is off once ve follows vq.
+xclamp vd vq ve vss sg13_lv_nmos w=0.5u l=4u ng=1
+
 * Vbe over R
 * 14 rppd units of 52 kOhm set about 1 uA
 xpc ve vd vdd vdd sg13_lv_pmos w=10u l=2u ng=10
@@ -61,5 +67,16 @@ xrc14 rc13 vss vss rppd w=0.5u l=100u b=0
 xpo vo vd vdd vdd sg13_lv_pmos w=1u l=2u
 xno vo vo vss vss sg13_lv_nmos w=1u l=4u
 xnt tbias vo vss vss sg13_lv_nmos w=1u l=4u
+
+* Vbe share of the output
+* Four stages of nine xpc fingers in series copy 0.22 of xpc's Vbe/R current
+* into ptat_out, about 18 mV there at 0 C, which cancels the growth of
+* delta-Vbe above (kT/q) ln 8 with temperature. Its ratio to the PTAT current
+* rests on rppd against rppd, so the rsil sheet plays no part. The 72 um2 of
+* gate holds the copy within about 2 % of xpc.
+xpx1 cx1 vd vdd vdd sg13_lv_pmos w=9u l=2u ng=9
+xpx2 cx2 vd cx1 vdd sg13_lv_pmos w=9u l=2u ng=9
+xpx3 cx3 vd cx2 vdd sg13_lv_pmos w=9u l=2u ng=9
+xpx4 ctat vd cx3 vdd sg13_lv_pmos w=9u l=2u ng=9
 
 .ends molt_trim_bias
