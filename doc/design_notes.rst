@@ -362,7 +362,32 @@ but F9's margin of 0.15 V above Vdsat is not met.
 The cascode also removed the mirror's drain-voltage term, which had done two
 thirds of the cancelling of the npn13G2's ΔVbe growth (see the first note),
 so the rsil share had to rise from 1.9 % to about 6 % of R1. The error with
-rsil and rppd skewed scales with that share.
+rsil and rppd skewed scales with that share, and the ``resistor_skew_error``
+row read up to ±6.7 °C. The next note covers the fix.
+
+Curvature cancelled by a Vbe current
+------------------------------------
+
+R1 is now four rppd units and nothing else, and ``molt_trim_bias`` adds a
+copy of its Vbe/R current into ptat_out (port ``ctat``), where it flows
+through R_out. Both resistors are rppd, so the sheet resistance cancels, and
+with Vbe falling with temperature the share tilts V/T the way the rsil share
+did. The copy is four 9 µm by 2 µm PMOS in series on the follower's gate,
+0.22 of xpc's current (0.21 µA at 0 °C, 0.17 µA at 105 °C, typical), found as
+the share that makes V/T flattest at typical (about 18 mV at ptat_out at
+0 °C, with ±0.22 °C of curvature left). Its 72 µm² of gate mismatches by
+about 1.7 % of the copy, about 0.15 °C sigma at 105 °C. R_out went from 36 to
+33 units to keep ptat_out near 0.6 V at 105 °C, and the slope constant was
+refitted to 1.574353 mV/K. The skew row then read −0.21 to +0.66 °C and the
+mirror row 20 of 20 (rms 0.76 °C), schematic with the amplifier extracted.
+
+With ptat_out carrying the Vbe share, the start-up at slow, 0 °C took
+32.7 µs, because the follower's loop came up only once its 60 nA tail had
+pulled the 1.35 pF gate node down by 0.4 V. The same delay had let the
+trim bias settle only after the search could start. An NMOS with its gate
+on the diode and its source on ve now pulls the PMOS gate node down while ve
+lags the diode by a threshold, and leaks at most 0.73 nA once the loop is up.
+The start-up then takes 26.2 µs.
 
 Comparator memory from the parked Miller capacitor
 --------------------------------------------------

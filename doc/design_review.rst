@@ -32,6 +32,8 @@ layout and every other block is a schematic.
      - One slope constant S, fitted once through 0 K to the typical
        transistors and used unchanged everywhere. A share of rsil in R1 gives
        R_out/R1 a negative temperature coefficient that cancels the growth.
+       As built, a Vbe current into R_out does that job, so the cancelling
+       rests on rppd alone (design notes).
      - ``core_char`` bench at hbt typ, wcs and bcs, 0 to 105 °C: the excess
        of ΔVbe over (kT/q)·ln 8 grows from 2.0 % to 3.9 % at every hbt corner.
        Then ``temperature_error_typical``.
@@ -42,10 +44,9 @@ layout and every other block is a schematic.
      - The loop is opened by disabling the output stage with rail-driven
        switches, and the hold amplifier drives pgate at all times.
      - ``sensor`` bench prints ``pgate_drift_mv`` over the whole time cal is
-       high. Last whole run: 1.5 to 1.6 mV at fast, 3.3 to 3.6 mV at typical
-       and 7.1 to 8.9 mV at slow, against 10 mV. With rsil and rppd skewed
-       (``skew=-1``) at slow, 105 °C a dip just after cal rises reaches
-       10.6 mV; open and listed.
+       high. Last whole run: 3.6 to 8.0 mV over every nominal run, supply
+       and skew point, the highest with rsil and rppd skewed (``skew=-1``)
+       at slow, 105 °C, against 10 mV.
    * - F3
      - With Cc removed, node y rests at a rail after a rejected trial and the
        next small trial is read wrong in 3 % to 5 % of samples.
@@ -59,7 +60,10 @@ layout and every other block is a schematic.
        comparator's threshold by ``margin_uv``. At 50 µV the small trial reads
        right at typical, slow and fast; at 25 µV it reads wrong at slow, so
        the stage keeps 25 to 50 µV of memory there. ``residual_offset`` row,
-       last whole run: 20 of 20 samples within 0.3 mV at slow.
+       last whole run: 19 of 20 samples within 0.3 mV at slow. On the
+       extracted amplifier the 50 µV trial first read wrong after a large
+       trial at every corner; with the Miller plate parked on its own level
+       it reads right at the three corners at 0 and 105 °C (design notes).
    * - F4
      - The trim step follows a PTAT unit current while the offset does not,
        so a part calibrated cold reads up to 2.4 °C off when hot.
@@ -76,12 +80,12 @@ layout and every other block is a schematic.
        1.6 times the amplifier's GBW and the planned margin shrinks.
      - costs phase_margin
      - GBW and Cc sized for a loop factor of 1.6.
-     - ``loop`` bench at every corner at 0 and 105 °C: crossover 0.74 to
-       1.16 MHz, margin 79.8° to 84.6° for the normal loop. The DC loop gain
-       reads 46 to 50 dB with the hold amplifier in parallel, which carries
-       about 21 dB of it in normal mode, and 67.9 to 70.7 dB with the hold
-       amplifier cut at AC (``loop_gain_main_hold_cut_db``). Run before the
-       cascode of R1.
+     - ``loop`` bench at every corner at 0 and 105 °C, last whole run:
+       crossover 0.31 to 0.51 MHz, margin 83.9° to 86.2° for the normal
+       loop. The DC loop gain reads 44.6 to 48.4 dB with the hold amplifier
+       in parallel, which carries part of the loop in normal mode, and 60.5
+       to 63.9 dB with the hold amplifier cut at AC
+       (``loop_gain_main_hold_cut_db``).
    * - F6
      - A sink biased from pgate closes a positive loop through the output
        stage and costs 18° to 45° of margin.
@@ -101,7 +105,7 @@ layout and every other block is a schematic.
      - The start-up senses the core current with a PMOS on pgate at a tenth
        of Mp_a against a 50 nA sink.
      - ``startup`` bench at every corner at 0 and 105 °C, last whole run:
-       11.7 to 26.5 µs against 30 µs. With pgate held at vdd until 15 µs
+       11.1 to 26.3 µs against 30 µs. With pgate held at vdd until 15 µs
        (``hold_us=15``) the sensor settles 5.5 to 16.8 µs after the release
        at slow and fast, 0 and 105 °C (20.5 to 31.8 µs from the ramp's
        start).
@@ -111,8 +115,9 @@ layout and every other block is a schematic.
      - Cc is parked on low-impedance nodes during calibration, and done is
        asserted two cycles after close.
      - ``sensor`` bench prints the pgate step at close (3.0 to 4.8 mV in the
-       last whole run) and the time for ptat_out to settle within 0.1 mV
-       after close (0.6 to 1.5 µs). The ADC samples 6 µs after close.
+       last whole run, 3.8 to 28.8 mV over every run and sample) and the
+       time for ptat_out to settle within 0.1 mV after close (1.4 to
+       3.5 µs). The ADC samples 6 µs after close.
    * - F9
      - Mp_out has the least headroom, and its mirror error reaches 0.2 % to
        0.5 % at ss, 1.08 V, 105 °C.
@@ -136,9 +141,11 @@ layout and every other block is a schematic.
      - costs the 30-minute aim
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
-     - One sensor run at slow took 38 s of CPU time, and the last whole
-       sign-off run 390 s of simulation and 36 s of faults on 8 cores
-       (7.1 minutes in all).
+     - One sensor run at slow took 38 s of CPU time before the cascode. The
+       last whole sign-off run spent 1921 s in its rows and 67 s in its
+       faults, on a machine that other runs shared for its first minutes.
+       The trim drift row alone runs the sensor 80 times, so the whole run
+       now takes about half an hour.
    * - F12
      - The comparator threshold error at ff and a truncating search add up
        to 1.3 °C.
@@ -188,16 +195,20 @@ layout and every other block is a schematic.
      - Row ``resistor_skew_error`` of the project's configuration: the
        ``sensor`` bench with ``skew=±1`` (rsil at one corner's sheet
        resistance, rppd at the other's) at every corner at 0 and 105 °C.
-       Last whole run: −1.79 to +2.33 °C against ±2.5 °C, met.
+       With the cascode of R1 the rsil share had to grow to 6 % and the row
+       read ±6.7 °C, so R1 is now rppd alone and a Vbe current cancels the
+       curvature (design notes). Last whole run: −0.21 to +1.00 °C against
+       ±2.5 °C, met.
    * - S4
      - With cal = 1 the hold amplifier alone closes the loop, and no bench
        showed that loop stable.
      - costs residual_offset
      - The loop bench also injects at the hold amplifier's output with
        cal = 1 and reports the lower margin as ``phase_margin_deg``.
-     - ``loop`` bench, last whole run: 92° to 97° for the hold loop at
-       every corner at 0 and 105 °C, against 79° to 84° for the normal
-       loop.
+     - ``loop`` bench, last whole run: 102° to 114° for the hold loop at
+       every corner at 0 and 105 °C, against 83.9° to 86.2° for the normal
+       loop. Before the Miller plate was parked on its own level the hold
+       loop came within 9.6° of −180° at fast, 105 °C (design notes).
    * - R1
      - The reading moves with the supply at the cold end: +1.32 °C at 1.08 V
        and −0.32 °C at 1.32 V at ss with wcs passives, 0 °C, because Mp_b

@@ -36,39 +36,52 @@ hot. A small hold amplifier keeps the core biased while the loop is open.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
-on the schematic (the amplifier is not drawn yet, so no figure comes from an
-extracted layout, and the model is not built yet). Temperature rows run at 0,
-27, 55, 80 and 105 °C. The corners are typical (tt, 1.2 V, 27 °C), slow (ss,
-1.08 V, 0 °C, passives and npn13G2 wcs) and fast (ff, 1.32 V, 105 °C, passives
-and npn13G2 bcs). The last two rows are the project's own, from the second
-review of the plan (the design review, cases S3 and S1).
+(`build/signoff/lead-full2`, the tree of this commit). In it molt_amp with its
+trim DAC is extracted from its layout and every other block is a schematic,
+which the Source column calls *extracted amplifier*. The model is not built
+yet. Temperature rows run at 0, 27, 55, 80 and 105 °C. The corners are
+typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and npn13G2 wcs)
+and fast (ff, 1.32 V, 105 °C, passives and npn13G2 bcs). The rows from
+"rsil and rppd skewed" down are the project's own, from the reviews of the
+plan and of the netlists (the design review, cases S1 to S3 and R1 to R3, and
+finding F4).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, typical | ±2.5 °C | −0.13 to +0.20 °C | typical | schematic | met |
-| Temperature error, every corner | ±2.5 °C | −0.53 to +1.32 °C | slow, 0 °C worst | schematic | met |
-| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.32 °C) | slow, 0 °C | schematic | missed (stretch) |
-| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | slow | schematic | met |
-| Calibration time | ≤ 20 µs | 12.5 µs | every corner | schematic | met |
-| Amplifier DC gain | ≥ 60 dB | 70.2 dB | slow, 105 °C | schematic | met |
-| Loop phase margin | ≥ 55° | 79.0° | fast, 0 °C | schematic | met |
-| Start-up from a 10 µs ramp | ≤ 30 µs | 26.5 µs | slow, 0 °C | schematic | met |
-| Supply current | ≤ 60 µA | 43.2 µA | typical | schematic | met |
+| Temperature error, typical | ±2.5 °C | −0.12 to +0.77 °C | typical | extracted amplifier | met |
+| Temperature error, every corner | ±2.5 °C | −0.31 to +1.10 °C | fast, 0 °C worst | extracted amplifier | met |
+| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.10 °C) | fast, 0 °C | extracted amplifier | missed (stretch) |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.38 mV, mean −0.14 mV) | slow | extracted amplifier | met |
+| Calibration time | ≤ 20 µs | 11.5 to 13.5 µs | slow, 55 °C worst | extracted amplifier | met |
+| Amplifier DC gain | ≥ 60 dB | 71.0 dB | slow, 105 °C | extracted | met |
+| Loop phase margin | ≥ 55° | 83.9° | fast, 0 °C | extracted amplifier | met |
+| Start-up from a 10 µs ramp | ≤ 30 µs | 26.3 µs | slow, 0 °C | extracted amplifier | met |
+| Supply current | ≤ 60 µA | 47.1 µA | typical | extracted amplifier | met |
 | Model agreement | ≤ 0.3 °C | not built | | model | pending |
 | SAR logic bench failures | 0 | 0 | Icarus | logic | met |
 | SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
 | SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
-| SAR hold slack, 5 % derate | ≥ 0 ns | 0.175 ns | slow and fast Liberty | routed | met |
+| SAR hold slack, 5 % derate | ≥ 0 ns | 0.127 ns | slow and fast Liberty | routed | met |
 | SAR route violations | 0 | 0 | | routed | met |
-| Temperature error, rsil and rppd skewed | ±2.5 °C | −1.79 to +2.33 °C | slow, 105 °C worst | schematic | met |
-| Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 0.85 (17 of 20) | typical, 105 °C | schematic | missed, pending |
+| Temperature error, rsil and rppd skewed | ±2.5 °C | −0.21 to +1.00 °C | fast, 105 °C worst | extracted amplifier | met |
+| Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | typical, 105 °C | extracted amplifier | met |
+| Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | −0.15 to +1.16 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
+| Trim span either side of code 64, 0 and 105 °C | ≥ ±6.4 mV | ±6.70 mV | slow, 0 °C | extracted amplifier | met |
+| Code found at 0 °C read at 105 °C and the reverse, ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20) | slow | extracted amplifier | met |
+| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.12 and −0.08 mV | slow, 0 and 105 °C | extracted amplifier | met |
+| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | −0.01 and +0.52 °C | slow, 0 and 105 °C | extracted amplifier | met |
 
 The phase margin is the lower of the normal loop and the hold loop that runs
-during calibration. The slope constant S = 1.635538 mV/K was fitted through
-0 K to the typical schematic runs by `make slope` and is used unchanged at every
-corner and in every sample. The kit's npn13G2 mismatch model draws a 10 %
-area spread for every device, so the residual-offset samples read up to
-23 °C off; as the architecture sets out, no row binds that term.
+during calibration (hold loop 102° to 114°). The slope constant
+S = 1.574353 mV/K was fitted through 0 K to the typical runs with the
+`make slope` commands and is used unchanged at every corner and in every
+sample. The supply current is bound at typical, 27 °C only, and because the
+core is biased PTAT it reaches 62 µA at fast, 105 °C. The kit's npn13G2
+mismatch model draws a 10 % area spread for every device, so the
+residual-offset samples read far off in temperature; as the architecture sets
+out, no row binds that term. `signoff/pending` lists what is not met or not
+built yet: the model, the datasheet, the 80 dB gain target, the centring of the
+search (case R2) and the mirror headroom of finding F9.
 
 ## Layout
 
@@ -97,7 +110,7 @@ drive the SAR.
 | Port | Block | Direction | Description |
 |---|---|---|---|
 | vdd, vss | molt | supply | 1.08 to 1.32 V |
-| ptat_out | molt | analog out | PTAT voltage, read as T = V(ptat_out)/S − 273.15 °C with S = 1.553187 mV/K. The ADC must track it for at least 2.5 µs on its 2 pF |
+| ptat_out | molt | analog out | PTAT voltage, read as T = V(ptat_out)/S − 273.15 °C with S = 1.574353 mV/K. The ADC must track it for at least 2.5 µs on its 2 pF |
 | ready | molt | out | High once the core carries about a fifth of its current |
 | comp | molt | out | Comparator decision, high while the code must still rise |
 | sar_cal, sar_eq, sar_t0 to sar_t6 | molt | in | From the SAR's `cal`, `eq` and `trim[6:0]` |
@@ -108,8 +121,8 @@ drive the SAR.
 You can release `rst_n` at any time after vdd is valid, even before the
 supply ramp ends. Until `ready` has been high for 16 clock cycles the SAR holds
 code 64 with the loop closed and `cal` low, so the core starts and settles as
-in normal operation. The search then takes 12 cycles, and `done` rises about
-12.5 µs after the later of the release and the end of that wait. Read
+in normal operation. The search then takes 12 cycles, and `done` rises 11.5 to
+13.5 µs after the later of the release and the end of that wait. Read
 `ptat_out` only after `done`. A drop of `ready` or a low pulse on `rst_n`
 restarts the sequence.
 
