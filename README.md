@@ -132,7 +132,7 @@ On a fresh machine these two commands do all the set-up that they need:
 
 ```
 make bench          # the benches at the typical corner
-make test           # the project's own tests, then signoff run on every configuration
+make test           # the project's own tests, the drawn amplifier and its rule check, then signoff run on every configuration
 ```
 
 `make bench` and `make mc` take a point of the specification's ranges. An
@@ -159,8 +159,9 @@ built yet is `signoff/pending`, which CI prints.
 
 The tools are used where this machine has them: ngspice 45 with the SG13G2
 models under `$PDK_ROOT`, Verilator, Icarus Verilog 13, Yosys with read_slang,
-and OpenROAD-flow-scripts in `$FLOW_HOME` for the SAR. CI (`.ci/run`) installs
-the Debian packages it needs and runs `make test`.
+OpenROAD-flow-scripts in `$FLOW_HOME` for the SAR, Magic for the layout, and
+KLayout's Python module (`$PYTHON_EXE`) for the rule check. CI (`.ci/run`)
+installs the Debian packages it needs and runs `make test`.
 
 ## Tree
 
