@@ -1,0 +1,54 @@
+MOLT closed loop at one trim code
+.include sg13g2_stdcell.spice
+.param code=64
+
+* supply and temperature
+vs vdd 0 {vdd}
+bt tk 0 v=temper
+
+* normal mode
+vcal cal 0 0
+vcalb calb 0 {vdd}
+veq eq 0 0
+veqb eqb 0 {vdd}
+
+* trim code
+vt0 t0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vtb0 tb0 0 {vdd - vdd*(floor(code/1) - 2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtb1 tb1 0 {vdd - vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtb2 tb2 0 {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vtb3 tb3 0 {vdd - vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vtb4 tb4 0 {vdd - vdd*(floor(code/16) - 2*floor(code/32))}
+vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vtb5 tb5 0 {vdd - vdd*(floor(code/32) - 2*floor(code/64))}
+vt6 t6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vtb6 tb6 0 {vdd - vdd*(floor(code/64) - 2*floor(code/128))}
+
+* loop, wired as in molt.sp
+xcore vdd 0 pgate va vb ibias vcas molt_core
+xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
+xswitch vdd 0 va vb inp inn cmp cal calb molt_cal_switches
+xhold vdd 0 va vb pgate molt_hold
+xtrimbias vdd 0 pgate ibias tbias ptat_out molt_trim_bias
+xstart vdd 0 pgate sense molt_startup
+xout vdd 0 pgate vcas ptat_out molt_output
+xcomp comp cmp vdd 0 sg13g2_inv_1
+xcpgate pgate 0 cparasitic c=30f
+
+* starting point
+* The npn13G2 thermal nodes start at zero rise, as in the loop bench.
+.nodeset v(xcore.xq1.t)=0 v(xcore.xq8nw.t)=0 v(xcore.xq8n.t)=0 v(xcore.xq8ne.t)=0 v(xcore.xq8w.t)=0 v(xcore.xq8e.t)=0 v(xcore.xq8sw.t)=0 v(xcore.xq8s.t)=0 v(xcore.xq8se.t)=0
+
+.control
+option reltol=1e-6
+op
+let vin = v(inp) - v(inn)
+echo "vptat_v = $&v(ptat_out)"
+echo "pgate_v = $&v(pgate)"
+echo "vin_v = $&vin"
+.endc
+.end
