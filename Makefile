@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sensor gain loop startup
 
 include mk/cosim.mk
+include mk/model.mk
 
 .PHONY: all bench mc slope test logic cosim-check layout extract model datasheet clean
 
