@@ -7,6 +7,12 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 .param trelease=30u
 .param track_us=2.5
 
+* ADC sample time
+* The rows sample 2 to 6 us after calibration. The model bench samples later,
+* once the last tens of microvolts of the loop's input have settled.
+.param tsample=45.5u
+.csparam tsample_cs={tsample}
+
 * resistor skew
 * skew=1 sets rsil to its wcs sheet resistance and rppd to its bcs one, and
 * skew=-1 the reverse, to show the two film types moving apart.
@@ -71,9 +77,9 @@ bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
 
 * ADC front end
 * A kit transmission gate and a 2 pF cap_cmim that starts from 0 V and tracks
-* for track_us before the sample at 45.5 us. track_us=45 keeps it connected
+* for track_us before the sample at tsample. track_us=45 keeps it connected
 * from the start, as a static load.
-vtrackin tracksrc 0 pwl(0 0 {45.5u-track_us*1u} 0 {45.501u-track_us*1u} {vdd} 45.5u {vdd} 45.501u 0)
+vtrackin tracksrc 0 pwl(0 0 {tsample-track_us*1u} 0 {tsample+1n-track_us*1u} {vdd} {tsample} {vdd} {tsample+1n} 0)
 rtrackin tracksrc trackin 200
 xbtrack track trackin vdda 0 sg13g2_buf_1
 xitrack trackb trackin vdda 0 sg13g2_inv_1
@@ -110,14 +116,19 @@ end
 * three of the 20 mismatch samples at slow, 0 C stopped during the supply
 * ramp (design notes); the softer pull-down fixed the cause, and the limit is
 * kept as margin at 38 s of CPU time for a run at slow.
-tran 20n 46u uic
+let t_stop = tsample_cs + 0.5e-6
+tran 20n $&t_stop uic
 
 * A run that stopped early prints no figures, so that it reads as no value.
 let t_end = time[length(time)-1]
-if t_end lt 45.9e-6
+if t_end lt t_stop - 0.1e-6
   echo "error: the transient stopped at $&t_end s; no figures printed"
   quit 1
 end
+
+* read-out window before the sample
+let t_from = tsample_cs - 1.5e-6
+let t_to = tsample_cs - 0.5e-6
 
 * timing
 meas tran t_done when v(done)=0.6 rise=1
@@ -128,11 +139,12 @@ let cal_time_us = (t_done - t_rel)*1e6
 echo "cal_time_us = $&cal_time_us"
 
 * sampled output
-meas tran v_sample find v(adc) at=45.49e-6
-meas tran v_settled find v(ptat_out) at=45.49e-6
+let t_read = tsample_cs - 0.01e-6
+meas tran v_sample find v(adc) at=$&t_read
+meas tran v_settled find v(ptat_out) at=$&t_read
 let tkel = v(tk)[0] + 273.15
-let t_read = v_sample/v(ks)[0] - 273.15
-let temp_error_c = t_read - v(tk)[0]
+let temp_read = v_sample/v(ks)[0] - 273.15
+let temp_error_c = temp_read - v(tk)[0]
 echo "vptat_v = $&v_sample"
 let die_temp_c = v(tk)[0]
 echo "die_temp_c = $&die_temp_c"
@@ -181,13 +193,13 @@ let pgate_drift_mv = 1e3*(drift_up*(drift_up gt drift_down) + drift_down*(drift_
 echo "pgate_drift_mv = $&pgate_drift_mv"
 
 * final code
-meas tran c0 find v(qt0) at=45e-6
-meas tran c1 find v(qt1) at=45e-6
-meas tran c2 find v(qt2) at=45e-6
-meas tran c3 find v(qt3) at=45e-6
-meas tran c4 find v(qt4) at=45e-6
-meas tran c5 find v(qt5) at=45e-6
-meas tran c6 find v(qt6) at=45e-6
+meas tran c0 find v(qt0) at=$&t_to
+meas tran c1 find v(qt1) at=$&t_to
+meas tran c2 find v(qt2) at=$&t_to
+meas tran c3 find v(qt3) at=$&t_to
+meas tran c4 find v(qt4) at=$&t_to
+meas tran c5 find v(qt5) at=$&t_to
+meas tran c6 find v(qt6) at=$&t_to
 let b0 = c0 gt 0.6
 let b1 = c1 gt 0.6
 let b2 = c2 gt 0.6
@@ -200,7 +212,7 @@ echo "code = $&code"
 
 * residual offset at the final code
 let input_diff = v(xdut.inp) - v(xdut.inn)
-meas tran offset_avg avg input_diff from=44e-6 to=45e-6
+meas tran offset_avg avg input_diff from=$&t_from to=$&t_to
 let offset_mv = 1e3*offset_avg
 let offset_abs = abs(offset_mv)
 let offset_pass = offset_abs le 0.3

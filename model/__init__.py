@@ -1,0 +1,1 @@
+"""MOLT model"""

@@ -1,0 +1,138 @@
+"""ngspice output for the MOLT model"""
+
+import math
+import re
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TROUBLE = re.compile(
+    r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+    r"no such vector|unable to open|undefined parameter|^\s*\.?meas\w*\s.*failed!|"
+    r"too (few|many) parameters for subcircuit|operating point failed")
+SHOWMOD_MODEL = re.compile(r"^\s*model\s+(\S+)\s*$")
+SHOWMOD_ROW = re.compile(r"^\s*([a-z]\w*)\s+(\S+)\s*$")
+
+
+class OutputError(Exception):
+    pass
+
+
+def check_log(text, source):
+    """Raise on the first line of a log that reports a failed simulation."""
+    for line in text.splitlines():
+        if TROUBLE.search(line):
+            raise OutputError(f"{source}: {line.strip()}")
+
+
+def read_figures(text, names, source):
+    """The named figures of a log, each printed exactly once as a finite number."""
+    check_log(text, source)
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in found:
+            found[match[1]].append(match[2])
+
+    # A measure prints its own line and the deck may echo it again, so a
+    # repeat must agree to within the echo's rounding.
+    figures = {}
+    for name, values in found.items():
+        if not values:
+            raise OutputError(f"{source}: no line '{name} = number'")
+        for value in values:
+            if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+                raise OutputError(f"{source}: cannot read '{name} = {value}'")
+        numbers = [float(value) for value in values]
+        if max(numbers) - min(numbers) > 1e-5 * max(abs(number) for number in numbers):
+            raise OutputError(f"{source}: {name} printed {len(values)} times with different values")
+        figures[name] = numbers[0]
+    return figures
+
+
+def read_model_card(text, names, source):
+    """Parameters of the one model that ngspice's showmod printed."""
+    models = []
+    rows = {}
+    for line in text.splitlines():
+        match = SHOWMOD_MODEL.match(line)
+        if match:
+            models.append(match[1])
+            continue
+        match = SHOWMOD_ROW.match(line)
+        if models and match and match[1] in names:
+            if match[1] in rows:
+                raise OutputError(f"{source}: model parameter {match[1]} printed twice")
+            rows[match[1]] = match[2]
+    if len(models) != 1:
+        raise OutputError(f"{source}: showmod printed {len(models)} models, not one")
+
+    card = {}
+    for name in names:
+        if name not in rows:
+            raise OutputError(f"{source}: showmod gave no {name}")
+        if not NUMBER.fullmatch(rows[name]) or not math.isfinite(float(rows[name])):
+            raise OutputError(f"{source}: cannot read model parameter {name} = {rows[name]}")
+        card[name] = float(rows[name])
+    return card
+
+
+def read_density(path):
+    """Frequency and noise density columns that wrdata wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: no noise density file")
+    frequency = []
+    density = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
+            raise OutputError(f"{path}:{number}: expected two numbers, got '{line.strip()}'")
+        value_f, value_d = float(fields[0]), float(fields[1])
+        if not (math.isfinite(value_f) and math.isfinite(value_d)) or value_d < 0:
+            raise OutputError(f"{path}:{number}: bad point '{line.strip()}'")
+        if frequency and value_f <= frequency[-1]:
+            raise OutputError(f"{path}:{number}: frequency does not rise")
+        frequency.append(value_f)
+        density.append(value_d)
+    if len(frequency) < 2:
+        raise OutputError(f"{path}: fewer than two points")
+    return frequency, density
+
+
+def integrate_noise(frequency, density, low_hz, high_hz):
+    """RMS of a density in V/sqrt(Hz) over low_hz to high_hz.
+
+    v_rms^2 = integral of S(f)^2 df, trapezoids in f. The band must lie inside
+    the analysis range; the edges are interpolated in log f.
+    """
+    if not low_hz < high_hz:
+        raise OutputError(f"empty band {low_hz:g} to {high_hz:g} Hz")
+    if low_hz < frequency[0] or high_hz > frequency[-1]:
+        raise OutputError(f"band {low_hz:g} to {high_hz:g} Hz lies outside the analysis, "
+                          f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+
+    def at(target):
+        for index in range(1, len(frequency)):
+            if frequency[index] >= target:
+                f0, f1 = frequency[index - 1], frequency[index]
+                share = math.log(target / f0) / math.log(f1 / f0)
+                return density[index - 1] + share * (density[index] - density[index - 1])
+        return density[-1]
+
+    points = [(low_hz, at(low_hz))]
+    points += [(f, d) for f, d in zip(frequency, density) if low_hz < f < high_hz]
+    points.append((high_hz, at(high_hz)))
+    power = sum((f1 - f0) * (d0 * d0 + d1 * d1) / 2 for (f0, d0), (f1, d1) in zip(points, points[1:]))
+    return math.sqrt(power)
+
+
+def largest_difference(first, second):
+    """Index and signed value of the largest difference first - second."""
+    if len(first) != len(second) or not first:
+        raise OutputError(f"cannot compare {len(first)} values with {len(second)}")
+    differences = [a - b for a, b in zip(first, second)]
+    index = max(range(len(differences)), key=lambda k: abs(differences[k]))
+    return index, differences[index]
