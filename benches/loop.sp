@@ -86,6 +86,11 @@ set pm_main_value = "$&pm_main"
 echo "crossover_main_hz = $&fc_main"
 echo "loop_gain_main_db = $&dc_main"
 
+* main loop's Bode curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_bode.txt gmain pmain
+
 * calibration mode, the hold amplifier alone, probe at its output
 alter vtmain ac=0
 alter itest ac=0

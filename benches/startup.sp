@@ -53,11 +53,16 @@ sholdpgate vdd xdut.pgate holdin 0 holdswitch
 xcadc ptat_out 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4
-.save v(ptat_out) v(xdut.pgate) v(tk) v(ks)
+.save v(ptat_out) v(xdut.pgate) v(tk) v(ks) v(vdd)
 
 .control
 set num_threads=1
 tran 5n 40u uic
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(ptat_out) v(vdd)
 
 * final value against the ideal line
 meas tran v_final find v(ptat_out) at=39.9e-6
