@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sensor gain loop startup
 
 include mk/cosim.mk
+include mk/datasheet.mk
 
 .PHONY: all bench mc slope test logic cosim-check layout extract model datasheet clean
 
@@ -105,7 +106,7 @@ extract: layout
 	  awk '/^Cw/ { sum += $$4; n++ } END { if (n == 0) exit 1; printf "wiring capacitance: %.1f fF in %d capacitors\n", sum * 1e15, n }' \
 	    build/layout/extracted/molt_amp.spice || { echo "make extract: no wiring capacitance in the netlist" >&2; exit 1; }
 
-model datasheet:
+model:
 	@echo "error: make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:
