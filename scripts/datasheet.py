@@ -427,6 +427,19 @@ def crossover(freq, gain_db, phase_deg):
     raise DatasheetError("the loop gain never falls through 0 dB")
 
 
+def histogram(values, edges):
+    """Counts of values in each bin of edges, the last bin closed, and the count outside."""
+    counts, outside = [0] * (len(edges) - 1), 0
+    for value in values:
+        for index, (low, high) in enumerate(zip(edges, edges[1:])):
+            if low <= value < high or (index == len(counts) - 1 and value == high):
+                counts[index] += 1
+                break
+        else:
+            outside += 1
+    return counts, outside
+
+
 def mean_sigma(values):
     mean = sum(values) / len(values)
     if len(values) < 2:
@@ -710,15 +723,7 @@ def plot_offsets(path, samples, edges, counts, limit):
     density = [count / (total * width) for count, width in zip(counts, widths)]
     axes.bar(edges[:-1], density, width=widths, align="edge", color="tab:gray", alpha=0.5,
              label=f"model, {total:.0f} draws")
-    sample_counts = [0] * len(counts)
-    outside = 0
-    for value in samples:
-        for index, (low, high) in enumerate(zip(edges, edges[1:])):
-            if low <= value < high or (index == len(counts) - 1 and value == high):
-                sample_counts[index] += 1
-                break
-        else:
-            outside += 1
+    sample_counts, _ = histogram(samples, edges)
     sample_density = [count / (len(samples) * width) for count, width in zip(sample_counts, widths)]
     axes.step(edges, sample_density + [sample_density[-1]], where="post", color="tab:blue",
               label=f"transistors, {len(samples)} samples")
@@ -730,7 +735,6 @@ def plot_offsets(path, samples, edges, counts, limit):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     save_figure(plt, figure, path)
-    return outside
 
 
 def plot_startup(path, time, ptat, supply, settle_us, final):
@@ -837,7 +841,7 @@ def build(args):
     amp_run = pathlib.Path(args.amp_run)
     work = pathlib.Path(args.work)
     out = pathlib.Path(args.out)
-    figures = {}
+    figures, plots = {}, []
 
     # whole run
     say(f"reading the whole run {run}")
@@ -922,10 +926,9 @@ def build(args):
             raise DatasheetError(f"{work}/sensor-schematic-{corner}: temperatures differ from the whole run's {temps}")
     error_spec = specs["temperature_error"]
     stretch_spec = specs["temperature_error_stretch"]
-    out.mkdir(parents=True, exist_ok=True)
     figures["error"] = out / "datasheet_temperature_error.png"
-    plot_temperature_error(figures["error"], extracted_curves, schematic_curves, model_curves,
-                           error_spec["max"], stretch_spec["max"])
+    plots.append((plot_temperature_error, figures["error"], extracted_curves, schematic_curves, model_curves,
+                  error_spec["max"], stretch_spec["max"]))
 
     # offset plot
     offset_row = row_values(values, "residual_offset")[0]
@@ -933,7 +936,8 @@ def build(args):
     offsets = [read_log_figure(folder / "run.log", "offset_mv") for folder in offset_folders]
     sample_errors = [read_log_figure(folder / "run.log", "temp_error_c") for folder in offset_folders]
     figures["offset"] = out / "datasheet_offset.png"
-    outside_bins = plot_offsets(figures["offset"], offsets, spread["edges"], spread["counts"], spread["limit"])
+    plots.append((plot_offsets, figures["offset"], offsets, spread["edges"], spread["counts"], spread["limit"]))
+    outside_bins = histogram(offsets, spread["edges"])[1]
 
     # start-up plot
     startup_row = pick_extreme(values, "startup", True)
@@ -942,7 +946,7 @@ def build(args):
     startup_settle = read_log_figure(startup_folder / "run.log", "settle_us")
     startup_final = read_log_figure(startup_folder / "run.log", "final_v")
     figures["startup"] = out / "datasheet_startup.png"
-    plot_startup(figures["startup"], time, ptat, supply, startup_settle, startup_final)
+    plots.append((plot_startup, figures["startup"], time, ptat, supply, startup_settle, startup_final))
     startup_source = cells_source(startup_folder / "cells.spice", "startup")
 
     # loop plot
@@ -953,14 +957,14 @@ def build(args):
     main_margin = read_log_figure(loop_folder / "run.log", "pm_main_deg")
     hold_margin = read_log_figure(loop_folder / "run.log", "pm_hold_deg")
     figures["loop"] = out / "datasheet_loop.png"
-    plot_loop(figures["loop"], freq, gain, phase, crossing, margin)
+    plots.append((plot_loop, figures["loop"], freq, gain, phase, crossing, margin))
     loop_source = cells_source(loop_folder / "cells.spice", "loop")
 
     # supply rejection plot
     figures["psrr"] = out / "datasheet_psrr.png"
     marks = [(0.1, psrr_values["psrr_db_dc"]), (1e3, psrr_values["psrr_db_1k"]), (1e5, psrr_values["psrr_db_100k"]),
              (1e6, psrr_values["psrr_db_1meg"]), (1e7, psrr_values["psrr_db_10meg"])]
-    plot_psrr(figures["psrr"], psrr_freq, psrr_curve, marks)
+    plots.append((plot_psrr, figures["psrr"], psrr_freq, psrr_curve, marks))
 
     # supply dependence
     per_volt = supply_per_volt(values)
@@ -1303,6 +1307,12 @@ def build(args):
     text = "\n".join(doc)
     if re.search(r"\bnan\b|\bNone\b", text):
         raise DatasheetError("the datasheet text holds an empty value")
+
+    # Plots and page are written only once every input has been read, so a
+    # failed input leaves no new plot beside an old page.
+    out.mkdir(parents=True, exist_ok=True)
+    for function, *arguments in plots:
+        function(*arguments)
     path = out / "datasheet.md"
     path.write_text(text)
     say(f"wrote {path}")

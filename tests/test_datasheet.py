@@ -184,6 +184,15 @@ class LoopTest(unittest.TestCase):
             datasheet.crossover(freq, [g + 200 for g in gain], [-90.0] * len(freq))
 
 
+class HistogramTest(unittest.TestCase):
+
+    def test_bins_and_outside(self):
+        print("datasheet: sample histogram on the model's bins")
+        counts, outside = datasheet.histogram([-0.38, -0.2, -0.1, 0.0, 0.3, 0.31], [-0.3, -0.1, 0.1, 0.3])
+        self.assertEqual(counts, [1, 2, 1])
+        self.assertEqual(outside, 2)
+
+
 class SourceTest(unittest.TestCase):
 
     def test_sources(self):
