@@ -107,8 +107,5 @@ extract: layout
 	  awk '/^Cw/ { sum += $$4; n++ } END { if (n == 0) exit 1; printf "wiring capacitance: %.1f fF in %d capacitors\n", sum * 1e15, n }' \
 	    build/layout/extracted/molt_amp.spice || { echo "make extract: no wiring capacitance in the netlist" >&2; exit 1; }
 
-model:
-	@echo "error: make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
-
 clean:
 	rm -rf build

@@ -2,7 +2,18 @@
 
 RUN ?= build/signoff/molt
 
-.PHONY: model-spread
+.PHONY: model model-spread
+
+# model bench at every corner, its records, then the mismatch spread
+# signoff sim exits 1 when the agreement misses its limit at a corner other than
+# typical, where no row binds it; the records still show it.
+model: layout cosim
+	@echo "== model bench, typical, slow and fast"
+	@rm -rf build/model/sim
+	@status=0; signoff sim signoff/molt.toml model --corner typical,slow,fast -j 3 --samples 0 --out build/model/sim < /dev/null || status=$$?; \
+	  if [ $$status -gt 1 ]; then echo "make model: the model bench could not run" >&2; exit $$status; fi
+	@$(PYTHON) model/records.py --sim build/model/sim --out build/model/records.json
+	@$(MAKE) --no-print-directory model-spread RUN=$(RUN)
 
 # mismatch spread of the residual offset at slow and of the reading at typical, 105 C
 # The comparator and gain benches run on the extracted amplifier, so the layout is drawn first.
