@@ -20,7 +20,6 @@ TEMPS_C = (0.0, 27.0, 55.0, 80.0, 105.0)
 GAIN_TEMP_C = 27.0
 NOISE_TEMP_C = 27.0
 NOISE_BAND_HZ = (10.0, 1.0e8)
-SETTLED_SAMPLE = "70.5u"
 POOL = 5
 
 # The decks include the kit's standard cells by name, and the netlist that
@@ -30,9 +29,8 @@ ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 FIGURES = {
     "core_char": ["vbe_v", "dvbe_v", "dvbe_cool_v", "dvbe_cool_2x_v", "current_a"],
-    "forced": ["vptat_v", "dvbe_v", "vr1_v", "r1_ohm", "rout_ohm", "ictat_a"],
     "comparator": ["threshold_uv", "dac_step_mv", "balance_64_uv"],
-    "closed": ["vptat_v", "vin_v"],
+    "closed": ["vptat_v", "vin_v", "dvbe_v", "vr1_v", "r1_ohm", "rout_ohm", "ictat_a"],
     "gain": ["offset_uv", "gain_db"],
     "noise": ["vptat_v", "noise_total_uv"],
     "sensor": ["temp_error_c", "vptat_v", "code", "offset_mv", "die_temp_c"],
@@ -133,15 +131,14 @@ def simulate(setup):
 
         # block benches at each temperature
         for temp in TEMPS_C:
-            for bench in ("core_char", "forced", "comparator"):
+            for bench in ("core_char", "comparator"):
                 jobs[bench, temp] = pool.submit(run_deck, bench, temp, setup)
         jobs["gain", GAIN_TEMP_C] = pool.submit(run_deck, "gain", GAIN_TEMP_C, setup)
         jobs["noise", NOISE_TEMP_C] = pool.submit(run_deck, "noise", NOISE_TEMP_C, setup)
 
-        # transistors, sampled once the loop has settled
+        # transistors, as the temperature rows run them
         for temp in TEMPS_C:
-            params = {"tsample": SETTLED_SAMPLE}
-            jobs["sensor", temp] = pool.submit(run_deck, "sensor", temp, setup, params)
+            jobs["sensor", temp] = pool.submit(run_deck, "sensor", temp, setup)
 
         # closed loop at the code that the model's search finds
         for temp in TEMPS_C:
@@ -174,8 +171,8 @@ def main():
         # model at each temperature
         results = []
         for temp in TEMPS_C:
-            blocks = {"core": runs["core_char", temp], "forced": runs["forced", temp],
-                      "comparator": runs["comparator", temp], "closed": runs["closed", temp],
+            blocks = {"core": runs["core_char", temp], "comparator": runs["comparator", temp],
+                      "closed": runs["closed", temp],
                       "gain": runs["gain", GAIN_TEMP_C]}
             result = molt_model.temperature_error(blocks, temp, slope)
             sensor = runs["sensor", temp]
@@ -210,7 +207,6 @@ def main():
         "temps_c": list(TEMPS_C),
         "model_temp_error_c": model_errors,
         "transistor_temp_error_c": transistor_errors,
-        "transistor_sample_s": SETTLED_SAMPLE,
         "agreement_c": abs(difference),
         "codes": [result["code"] for result in results],
         "transistor_codes": [result["transistor_code"] for result in results],

@@ -8,9 +8,11 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 .param track_us=2.5
 
 * ADC sample time
-* The rows sample 2 to 6 us after calibration. The model bench samples later,
-* once the last tens of microvolts of the loop's input have settled.
-.param tsample=45.5u
+* About 16 us after calibration ends at slow. The output stage's sink bias
+* settles through its 6 us low-pass after the loop closes, and moves the input
+* by up to 50 uV on the way (design notes). Sampled at 45.5 us, 2 to 6 us after
+* calibration, typical read up to 0.19 C low.
+.param tsample=57.5u
 .csparam tsample_cs={tsample}
 
 * resistor skew
@@ -77,8 +79,8 @@ bt6 sar_t6 0 v = ((1-forced)*v(qt6)/1.2 + forced*fcode6)*v(vdda)
 
 * ADC front end
 * A kit transmission gate and a 2 pF cap_cmim that starts from 0 V and tracks
-* for track_us before the sample at tsample. track_us=45 keeps it connected
-* from the start, as a static load.
+* for track_us before the sample at tsample. A track_us as long as tsample
+* keeps it connected from the start, as a static load.
 vtrackin tracksrc 0 pwl(0 0 {tsample-track_us*1u} 0 {tsample+1n-track_us*1u} {vdd} {tsample} {vdd} {tsample+1n} 0)
 rtrackin tracksrc trackin 200
 xbtrack track trackin vdda 0 sg13g2_buf_1

@@ -142,25 +142,25 @@ def input_error(blocks):
 
 # output branch
 
-def mirror_ratio(forced):
-    """m = (V_ptat / R_out - I_ctat) / (V_R1 / R1), from the core forced by an ideal amplifier"""
-    core_current = forced["vr1_v"] / forced["r1_ohm"]
-    return (forced["vptat_v"] / forced["rout_ohm"] - forced["ictat_a"]) / core_current
+def mirror_ratio(closed):
+    """m = (V_ptat / R_out - I_ctat) / (V_R1 / R1), from the closed loop's operating point"""
+    core_current = closed["vr1_v"] / closed["r1_ohm"]
+    return (closed["vptat_v"] / closed["rout_ohm"] - closed["ictat_a"]) / core_current
 
 
-def core_current(core, forced, temp_c, input_v):
+def core_current(core, closed, temp_c, input_v):
     """I = (n Vt ln 8 + V_in) / (R1 - (7/8) Re - dV_sh/I0), from I R1 = dVbe(I) + V_in"""
     share = 1 - 1 / EMITTER_RATIO
     drive = apparent_ideality(core, temp_c) * ideal_dvbe(temp_c) + input_v
-    resistance = (forced["r1_ohm"] - share * emitter_resistance(core)
+    resistance = (closed["r1_ohm"] - share * emitter_resistance(core)
                   - self_heating(core) / core["current_a"])
     return drive / resistance
 
 
-def ptat_voltage(core, forced, temp_c, input_v):
+def ptat_voltage(core, closed, temp_c, input_v):
     """V_ptat = R_out (m I + I_ctat)"""
-    current = core_current(core, forced, temp_c, input_v)
-    return forced["rout_ohm"] * (mirror_ratio(forced) * current + forced["ictat_a"])
+    current = core_current(core, closed, temp_c, input_v)
+    return closed["rout_ohm"] * (mirror_ratio(closed) * current + closed["ictat_a"])
 
 
 def reading_c(ptat_v, slope_v_per_k):
@@ -171,10 +171,10 @@ def reading_c(ptat_v, slope_v_per_k):
 def temperature_error(blocks, temp_c, slope_v_per_k):
     """Model temperature error T_read - T and its terms in C at one temperature"""
     core = blocks["core"]
-    forced = blocks["forced"]
+    closed = blocks["closed"]
     code, inputs = input_error(blocks)
     input_v = sum(inputs.values())
-    ptat = ptat_voltage(core, forced, temp_c, input_v)
+    ptat = ptat_voltage(core, closed, temp_c, input_v)
     error = reading_c(ptat, slope_v_per_k) - temp_c
 
     # Each voltage term goes through the output gain dT/dV = R_out m / (S R1).
@@ -182,23 +182,23 @@ def temperature_error(blocks, temp_c, slope_v_per_k):
     share = 1 - 1 / EMITTER_RATIO
     resistive = share * emitter_resistance(core)
     heating = self_heating(core) / core["current_a"]
-    effective = forced["r1_ohm"] - resistive - heating
-    per_volt = forced["rout_ohm"] * mirror_ratio(forced) / (forced["r1_ohm"] * slope_v_per_k)
+    effective = closed["r1_ohm"] - resistive - heating
+    per_volt = closed["rout_ohm"] * mirror_ratio(closed) / (closed["r1_ohm"] * slope_v_per_k)
     vt_ln8 = ideal_dvbe(temp_c)
     drive = apparent_ideality(core, temp_c) * vt_ln8 + input_v
     terms = {
         "ideal_pair_and_ratios": per_volt * vt_ln8 - (temp_c + ZERO_CELSIUS),
         "nf": per_volt * (model_nf(core, temp_c) - 1) * vt_ln8,
         "reverse_early": per_volt * (apparent_ideality(core, temp_c) - model_nf(core, temp_c)) * vt_ln8,
-        "vbe_share": forced["rout_ohm"] * forced["ictat_a"] / slope_v_per_k,
+        "vbe_share": closed["rout_ohm"] * closed["ictat_a"] / slope_v_per_k,
     }
     for name, value in inputs.items():
         terms[name] = per_volt * value
     terms["emitter_resistance"] = per_volt * drive * resistive / effective
     terms["self_heating"] = per_volt * drive * heating / effective
     return {"error_c": error, "ptat_v": ptat, "code": code, "input_v": input_v,
-            "inputs_v": inputs, "terms_c": terms, "per_volt_c": per_volt * forced["r1_ohm"] / effective,
-            "mirror_ratio": mirror_ratio(forced),
+            "inputs_v": inputs, "terms_c": terms, "per_volt_c": per_volt * closed["r1_ohm"] / effective,
+            "mirror_ratio": mirror_ratio(closed),
             "emitter_resistance_ohm": emitter_resistance(core),
             "ideality": apparent_ideality(core, temp_c), "nf": model_nf(core, temp_c),
             "reverse_early_share": reverse_early_share(core, temp_c),

@@ -156,11 +156,11 @@ class Output(unittest.TestCase):
         vt_ln8 = molt_model.ideal_dvbe(temp_c)
         r1, rout = 10.4e3, 86.0e3
         current = vt_ln8 / r1
-        forced = {"vptat_v": rout * current, "vr1_v": vt_ln8, "r1_ohm": r1, "rout_ohm": rout,
-                  "ictat_a": 0.0, "dvbe_v": vt_ln8}
+        closed = {"vptat_v": rout * current, "vr1_v": vt_ln8, "r1_ohm": r1, "rout_ohm": rout,
+                  "ictat_a": 0.0, "dvbe_v": vt_ln8, "vin_v": input_v}
         comparator = {"threshold_uv": 10.0, "dac_step_mv": 0.12, "balance_64_uv": 0.0}
-        return {"core": core, "forced": forced, "comparator": comparator,
-                "gain": {"offset_uv": 0.0, "gain_db": 70.0}, "closed": {"vin_v": input_v}}
+        return {"core": core, "comparator": comparator, "closed": closed,
+                "gain": {"offset_uv": 0.0, "gain_db": 70.0}}
 
     def test_ideal_sensor_reads_true(self):
         print("test: ideal pair with a matched slope reads the die temperature")
