@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,12 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import molt_model  # noqa: E402
-from model.ngspice_io import (OutputError, integrate_noise, largest_difference,  # noqa: E402
-                              read_density, read_figures, read_model_card)
+from model.ngspice_io import (OutputError, header_params, integrate_noise,  # noqa: E402
+                              largest_difference, read_density, read_figures, read_model_card,
+                              run_ngspice, set_params)
 
 TEMPS_C = (0.0, 27.0, 55.0, 80.0, 105.0)
-GAIN_TEMP_C = 27.0
 NOISE_TEMP_C = 27.0
+PGATE_HOLD_V = 1e-3
 NOISE_BAND_HZ = (10.0, 1.0e8)
 POOL = 5
 
@@ -31,7 +31,7 @@ FIGURES = {
     "core_char": ["vbe_v", "dvbe_v", "dvbe_cool_v", "dvbe_cool_2x_v", "current_a"],
     "comparator": ["threshold_uv", "dac_step_mv", "balance_64_uv"],
     "closed": ["vptat_v", "vin_v", "dvbe_v", "vr1_v", "r1_ohm", "rout_ohm", "ictat_a"],
-    "gain": ["offset_uv", "gain_db"],
+    "gain": ["offset_uv", "gain_db", "pgate_v", "target_v"],
     "noise": ["vptat_v", "noise_total_uv"],
     "sensor": ["temp_error_c", "vptat_v", "code", "offset_mv", "die_temp_c"],
 }
@@ -44,22 +44,6 @@ class BenchError(Exception):
 
 def say(message):
     print(f"model: {message}", flush=True)
-
-
-def set_params(lines, values, source):
-    """Rewrite the deck's own .param defaults, each of which must be defined exactly once."""
-    counts = dict.fromkeys(values, 0)
-    changed = []
-    for line in lines:
-        if re.match(r"(?i)\s*\.param\s", line):
-            for name, value in values.items():
-                line, count = re.subn(rf"(?i)(?<=\s){name}\s*=\s*[^\s{{}}]+", f"{name}={value}", line)
-                counts[name] += count
-        changed.append(line)
-    wrong = [name for name, count in counts.items() if count != 1]
-    if wrong:
-        raise BenchError(f"{source}: {', '.join(wrong)} must be defined exactly once")
-    return changed
 
 
 def deck_text(bench, temp_c, params, setup):
@@ -84,16 +68,7 @@ def run_deck(bench, temp_c, setup, params=None):
     log = setup["work"] / f"{name}.log"
     deck.write_text(deck_text(bench, temp_c, params, setup))
     say(f"{name}: running {deck.name}")
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=setup["work"],
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"{name}: ngspice did not start: {error}") from None
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        raise BenchError(f"{name}: ngspice exited with {done.returncode} ({tail[0].strip()}); see {log}")
+    text = run_ngspice(deck, log)
 
     temps = {float(value) for value in ANALYSIS.findall(text)}
     if not temps or any(abs(temp - temp_c) > 0.01 for temp in temps):
@@ -103,17 +78,6 @@ def run_deck(bench, temp_c, setup, params=None):
         figures.update(read_model_card(text, CARD, str(log)))
     say(f"{name}: done")
     return figures
-
-
-def header_params(header):
-    """The .param values that signoff sets in its header, less the supply."""
-    params = {}
-    for line in Path(header).read_text().splitlines():
-        if re.match(r"(?i)\.param\s", line):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                params[name.lower()] = value
-    params.pop("vdd", None)
-    return params
 
 
 def read_slope():
@@ -133,7 +97,7 @@ def simulate(setup):
         for temp in TEMPS_C:
             for bench in ("core_char", "comparator"):
                 jobs[bench, temp] = pool.submit(run_deck, bench, temp, setup)
-        jobs["gain", GAIN_TEMP_C] = pool.submit(run_deck, "gain", GAIN_TEMP_C, setup)
+        jobs["gain"] = pool.submit(run_deck, "gain", setup["gain_temp"], setup)
         jobs["noise", NOISE_TEMP_C] = pool.submit(run_deck, "noise", NOISE_TEMP_C, setup)
 
         # transistors, as the temperature rows run them
@@ -157,23 +121,30 @@ def main():
         print(f"error: {error.args[0]} is not set; run this bench through signoff", flush=True)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    say(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V; "
-        f"the row's {os.environ.get('SIGNOFF_TEMP', '?')} C is replaced by "
-        f"{', '.join(f'{temp:g}' for temp in TEMPS_C)} C")
+    say(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V; the gain bench runs at the row's "
+        f"{os.environ.get('SIGNOFF_TEMP', '?')} C and the others at {', '.join(f'{temp:g}' for temp in TEMPS_C)} C")
 
     try:
-        extra = sorted(header_params(setup["header"]))
+        extra = sorted(header_params(Path(setup["header"]).read_text()))
         if extra:
             raise BenchError(f"the header sets {', '.join(extra)}, which this bench does not carry")
         slope = read_slope()
+        setup["gain_temp"] = float(os.environ["SIGNOFF_TEMP"])
         runs = simulate(setup)
+
+        # The gain bench's servo can settle on a wrong operating point, and
+        # then its figures say nothing about the loop.
+        gain = runs["gain"]
+        if abs(gain["pgate_v"] - gain["target_v"]) > PGATE_HOLD_V:
+            raise BenchError(f"the gain bench at {setup['gain_temp']:g} C left pgate at {gain['pgate_v']:.4f} V "
+                             f"against its closed-loop level {gain['target_v']:.4f} V")
 
         # model at each temperature
         results = []
         for temp in TEMPS_C:
             blocks = {"core": runs["core_char", temp], "comparator": runs["comparator", temp],
                       "closed": runs["closed", temp],
-                      "gain": runs["gain", GAIN_TEMP_C]}
+                      "gain": runs["gain"]}
             result = molt_model.temperature_error(blocks, temp, slope)
             sensor = runs["sensor", temp]
             if abs(sensor["die_temp_c"] - temp) > 0.01:
@@ -189,7 +160,10 @@ def main():
         frequency, density = read_density(setup["work"] / "noise_density.txt")
         noise_v = integrate_noise(frequency, density, *NOISE_BAND_HZ)
         noise_c = molt_model.noise_temperature(noise_v, slope)
-    except (BenchError, OutputError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
+    except KeyError as error:
+        print(f"error: {error.args[0]} is missing", flush=True)
+        return 1
+    except (BenchError, OutputError, OSError, ValueError, ZeroDivisionError) as error:
         print(f"error: {error}", flush=True)
         return 1
 
@@ -217,7 +191,8 @@ def main():
                        for name in ("mirror_ratio", "emitter_resistance_ohm", "ideality", "nf",
                                     "reverse_early_share", "reverse_early_estimate", "self_heating_v",
                                     "per_volt_c", "output_level_shift_v")},
-        "gain_db": runs["gain", GAIN_TEMP_C]["gain_db"],
+        "gain_db": runs["gain"]["gain_db"],
+        "gain_temp_c": setup["gain_temp"],
         "noise": {"vrms_uv": noise_v * 1e6, "temp_rms_c": noise_c, "band_hz": list(NOISE_BAND_HZ),
                   "temp_c": NOISE_TEMP_C, "analysis_total_uv": runs["noise", NOISE_TEMP_C]["noise_total_uv"]},
     }

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """MOLT trim drift bench"""
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice_io  # noqa: E402
+
 SENSOR_DECK = ROOT / "benches" / "sensor.sp"
 COLD_C = 0.0
 HOT_C = 105.0
@@ -26,12 +28,6 @@ DRAWS = {
     "draw_mpa_delvto": "@n.xdut.xcore.xmpa.nsg13_lv_pmos[delvto]",
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-TROUBLE = re.compile(
-    r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-    r"no such vector|unable to open|undefined parameter|^\s*\.?meas\w*\s.*failed!|"
-    r"too (few|many) parameters for subcircuit")
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
@@ -44,29 +40,19 @@ def say(message):
 
 
 def read_figures(text, names, source):
-    """The named figures of a log, each printed exactly once as a finite number."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2])
-    figures = {}
-    for name, values in found.items():
-        if not values:
-            raise BenchError(f"{source}: no line '{name} = number'")
-        if len(values) > 1:
-            raise BenchError(f"{source}: {name} printed {len(values)} times")
-        if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
-            raise BenchError(f"{source}: cannot read '{name} = {values[0]}'")
-        figures[name] = float(values[0])
-    return figures
+    """The named figures of a log, each a finite number."""
+    try:
+        return ngspice_io.read_figures(text, names, source)
+    except ngspice_io.OutputError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_sensor_log(text, temp_c, source):
     """Code, residual offset and mismatch draw of one sensor run at temp_c."""
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise BenchError(f"{source}: {trouble[0]}")
+    try:
+        ngspice_io.check_log(text, source)
+    except ngspice_io.OutputError as error:
+        raise BenchError(str(error)) from None
 
     # check the temperature that ran
     temps = {float(value) for value in ANALYSIS.findall(text)}
@@ -90,31 +76,11 @@ def worst_offset(first_mv, second_mv):
     return max(abs(first_mv), abs(second_mv))
 
 
-def header_params(header):
-    """The .param values that signoff sets in its header, less the supply."""
-    params = {}
-    for line in header.splitlines():
-        if re.match(r"(?i)\.param\s", line):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                params[name.lower()] = value
-    params.pop("vdd", None)
-    return params
-
-
 def set_params(lines, values, source):
-    """Rewrite the deck's own .param defaults, each of which must be defined exactly once."""
-    counts = dict.fromkeys(values, 0)
-    changed = []
-    for line in lines:
-        if re.match(r"(?i)\s*\.param\s", line):
-            for name, value in values.items():
-                line, count = re.subn(rf"(?i)(?<=\s){name}\s*=\s*[^\s{{}}]+", f"{name}={value}", line)
-                counts[name] += count
-        changed.append(line)
-    wrong = [name for name, count in counts.items() if count != 1]
-    if wrong:
-        raise BenchError(f"{source}: {', '.join(wrong)} must be defined exactly once")
-    return changed
+    try:
+        return ngspice_io.set_params(lines, values, source)
+    except ngspice_io.OutputError as error:
+        raise BenchError(str(error)) from None
 
 
 def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
@@ -124,7 +90,7 @@ def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
     body = [line for line in lines[1:] if not KIT_INCLUDE.match(line) and line.strip().lower() != ".end"]
 
     # carry the header's parameters into the deck's own defaults
-    params = {name: value for name, value in header_params(header).items()
+    params = {name: value for name, value in ngspice_io.header_params(header).items()
               if re.search(rf"(?im)^\s*\.param\s.*(?<=\s){name}\s*=", "\n".join(body))}
     forced = {"forced": 0 if code is None else 1}
     for bit in range(CODE_BITS):
@@ -151,16 +117,10 @@ def run_sensor(name, temp_c, code, setup):
     deck.write_text(sensor_deck(setup["sensor"], setup["header"], setup["netlist"], temp_c, code, title))
     say(f"{name}: sensor at {temp_c:g} C, {mode} ({deck.name})")
 
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=setup["work"],
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"{name}: ngspice did not start: {error}") from None
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        raise BenchError(f"{name}: ngspice exited with {done.returncode} ({tail[0].strip()}); see {log}")
+    try:
+        text = ngspice_io.run_ngspice(deck, log)
+    except ngspice_io.OutputError as error:
+        raise BenchError(str(error)) from None
     figures = read_sensor_log(text, temp_c, str(log))
     if code is None:
         say(f"{name}: the SAR found code {figures['code']}, offset {figures['offset_mv']:.4f} mV")

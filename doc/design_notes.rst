@@ -252,9 +252,11 @@ Residual offset taken from the transient
 A forced-code operating point after the transient did not converge in the
 whole circuit (the npn13G2 self-heating model returned NaN during gmin and
 source stepping). The residual offset is therefore the average of the input
-difference over 44 to 45 µs of the transient. The same sensor run at reltol
-1e-4 and at 1e-6 gave +0.21708 and +0.21711 mV at typical, so the transient
-value is good to well under 1 µV at the end of the run.
+difference over the last microsecond before the ADC's sample. The same sensor
+run at reltol 1e-4 and at 1e-6 gave +0.21708 and +0.21711 mV at typical, so
+the transient value is good to well under 1 µV at the end of the run. The
+model's ``closed`` deck later reached the same operating point with the
+nodesets of the model decks note.
 
 Supply ramp stopped mismatch samples
 ------------------------------------
@@ -496,3 +498,75 @@ and the filter bypass (``/usr/bin/time`` around ``signoff sim
 signoff/molt.toml sensor --corner slow --at temp=0 --at vdd=1.08 --samples
 0``). Earlier, with the filter settling during calibration, the same run took
 57 s with a 50 ns limit and 66 s with a 20 ns one.
+
+Output still settling at the ADC's sample
+-----------------------------------------
+
+The sensor bench first sampled ptat_out at 45.5 µs, 2 to 6 µs after
+calibration ends. The model, which predicts the settled output, then read
+0.14 °C above the transistors at typical, 0 °C. A run with the sample at
+70.5 µs read +0.639 °C there against +0.500 °C at 45.5 µs (``sensor`` bench,
+typical, 0 °C, extracted amplifier), and the input difference was still
+rising from +6.6 µV at 44 µs towards the +39.4 µV of the closed-loop
+operating point.
+
+The cause is the output stage's sink bias. Its low-pass (1.5 MΩ and 4 pF,
+about 6 µs) is bypassed during calibration and holds the calibration level at
+close. In normal mode the replica settles to a slightly different level, the
+sink current follows through the low-pass, and y moves by about 2 mV over the
+next 10 µs. The loop answers with up to 50 µV at its input.
+
+Fix: the sensor bench now samples at 57.5 µs, about 16 µs after calibration
+at slow, and the interface tells you to read ptat_out at least 14 µs after
+``done``. At slow the input is then still 11 to 17 µV short of its
+operating point (0.06 to 0.10 °C), so a reading taken later lies that much
+higher. The amplifier is unchanged, because a faster low-pass would move the
+positive loop through the sink towards the crossover. The sensor runs take
+about a quarter longer.
+
+Model decks
+-----------
+
+Three traps were met in the operating points of the model's block decks. A
+core forced by an ideal amplifier found a second balance with pgate near 7 V,
+where the kit's PMOS conducts again, and after the forcing source was clipped
+to the supply it still failed at random temperatures in the npn13G2
+self-heating model. It was dropped, and the mirror ratio and the Vbe share are
+taken from the ``closed`` deck, the whole loop at the search's code. That deck
+converges at every corner and temperature with nodesets on va, vb and the
+npn13G2 thermal nodes and with ``rshunt=1e12``. The ``noise`` deck's noise
+analysis stopped in its operating point until the supply, which is the
+analysis's input source, carried an AC value.
+
+
+Two settled states at fast
+--------------------------
+
+At fast, 27 °C the sensor's transient settles 0.22 mV below the operating
+point of the ``closed`` deck at the same code (62): ptat_out reads
+0.473784 V at 57.5 µs and 0.473807 V at 120.5 µs, against 0.474031 V, about
+0.14 °C. In the transient every npn13G2 Vbe sits 2.8 mV lower at the same
+current (va 0.703381 V against 0.706151 V, va less the Q8 emitter node
+55.135 mV against 55.146 mV), the trim bias's diode without self-heating
+included, while the input difference is within 5 µV. A 30 µs transient
+started from the operating point stays on it, so both states hold. At
+typical the two agree to 2 µV on va and 9 µV on ptat_out. The cause is not
+found. It limits the model's agreement at fast (``make model``), where no
+row binds it, and the temperature rows take the transient's state.
+
+Model against the transistors
+-----------------------------
+
+The ``model`` bench of the last whole run puts the model within 0.025 °C of
+the transistors at typical, the largest difference at 105 °C. With
+``make model`` the same bench reads 0.100 °C at slow and 0.502 °C at fast.
+At slow the model lies 0.08 to 0.10 °C below the transistors at every
+temperature, because at the sensor's sample the input still lacks 11 to
+17 µV of its closed-loop operating point: the sink bias's low-pass settles
+more slowly there. At fast, 0 °C the comparator bench's threshold sits
+12 µV on the far side of the decision, so the model's search ends on code
+63 where the transistors' ends on 62, one step of 0.5 °C. The other fast
+temperatures carry the two settled states of the note above (0.14 to
+0.18 °C). Each of these is a difference between the transistors' transient
+and the model's operating points, not an error of a term, so the terms were
+left as they are.

@@ -36,7 +36,10 @@ layout and every other block is a schematic.
        rests on rppd alone (design notes).
      - ``core_char`` bench at hbt typ, wcs and bcs, 0 to 105 °C: the excess
        of ΔVbe over (kT/q)·ln 8 grows from 2.0 % to 3.9 % at every hbt corner.
-       Then ``temperature_error_typical``.
+       Then ``temperature_error_typical``. The ``model`` bench splits it at
+       typical into nf with its growth in temperature, the reverse Early
+       effect (0.48 % to 0.66 % of ΔVbe), the emitter resistance (39 Ω
+       effective) and self-heating (−41 to −50 µV), last whole run.
    * - F2
      - A switch in series with pgate floats it for 9 µs and leaks 55 to
        130 nA at 105 °C, so pgate drifts by 90 to 230 mV during the search.
@@ -142,10 +145,12 @@ layout and every other block is a schematic.
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
      - One sensor run at slow took 38 s of CPU time before the cascode. The
-       last whole sign-off run spent 1921 s in its rows and 67 s in its
-       faults, on a machine that other runs shared for its first minutes.
-       The trim drift row alone runs the sensor 80 times, so the whole run
-       now takes about half an hour.
+       last whole sign-off run (``build/signoff/molt``, 7 cores, shared at
+       times with other runs) spent 2702 s in its rows and 279 s in its
+       faults. The trim drift row runs the sensor 80 times, the sensor now
+       samples at 57.5 µs instead of 45.5 µs (design notes), and the model
+       bench adds about 5 minutes, so a whole run takes about 50 minutes
+       against the 30-minute aim. Open.
    * - F12
      - The comparator threshold error at ff and a truncating search add up
        to 1.3 °C.

@@ -1,7 +1,8 @@
-"""ngspice output for the MOLT model"""
+"""ngspice decks and output for the MOLT model"""
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -9,7 +10,7 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TROUBLE = re.compile(
     r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
     r"no such vector|unable to open|undefined parameter|^\s*\.?meas\w*\s.*failed!|"
-    r"too (few|many) parameters for subcircuit|operating point failed")
+    r"too (few|many) parameters for subcircuit|operating point failed|is not available|invalid$")
 SHOWMOD_MODEL = re.compile(r"^\s*model\s+(\S+)\s*$")
 SHOWMOD_ROW = re.compile(r"^\s*([a-z]\w*)\s+(\S+)\s*$")
 
@@ -26,7 +27,7 @@ def check_log(text, source):
 
 
 def read_figures(text, names, source):
-    """The named figures of a log, each printed exactly once as a finite number."""
+    """The named figures of a log, each a finite number."""
     check_log(text, source)
     found = {name: [] for name in names}
     for line in text.splitlines():
@@ -136,3 +137,46 @@ def largest_difference(first, second):
     differences = [a - b for a, b in zip(first, second)]
     index = max(range(len(differences)), key=lambda k: abs(differences[k]))
     return index, differences[index]
+
+
+def header_params(header):
+    """The .param values of a signoff header, less the supply."""
+    params = {}
+    for line in header.splitlines():
+        if re.match(r"(?i)\.param\s", line):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                params[name.lower()] = value
+    params.pop("vdd", None)
+    return params
+
+
+def set_params(lines, values, source):
+    """Rewrite a deck's own .param defaults, each of which must be defined exactly once."""
+    counts = dict.fromkeys(values, 0)
+    changed = []
+    for line in lines:
+        if re.match(r"(?i)\s*\.param\s", line):
+            for name, value in values.items():
+                line, count = re.subn(rf"(?i)(?<=\s){name}\s*=\s*[^\s{{}}]+", f"{name}={value}", line)
+                counts[name] += count
+        changed.append(line)
+    wrong = [name for name, count in counts.items() if count != 1]
+    if wrong:
+        raise OutputError(f"{source}: {', '.join(wrong)} must be defined exactly once")
+    return changed
+
+
+def run_ngspice(deck, log):
+    """Run a deck in batch mode in its own folder and return its log."""
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise OutputError(f"{deck.name}: ngspice did not start: {error}") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
+        raise OutputError(f"{deck.name}: ngspice exited with {done.returncode} ({tail[0].strip()}); see {log}")
+    return text
+

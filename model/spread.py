@@ -15,6 +15,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice_io  # noqa: E402
+
 CONFIG = "signoff/molt.toml"
 SLOPE_FILE = ROOT / "benches" / "slope.inc"
 KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
@@ -32,12 +36,6 @@ ZERO_C = 273.15
 HBT_SCALED_IS = 0.038
 HBT_SCALED_IB = 0.13
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-TROUBLE = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                     r"no such vector|is not available|invalid$")
-
-
 class SpreadError(Exception):
     pass
 
@@ -49,25 +47,11 @@ def say(message):
 # ngspice logs
 
 def read_figures(text, names, source):
-    """The named figures of a log, each printed exactly once as a finite number."""
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise SpreadError(f"{source}: {trouble[0]}")
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2])
-    figures = {}
-    for name, values in found.items():
-        if not values:
-            raise SpreadError(f"{source}: no line '{name} = number'")
-        if len(values) > 1:
-            raise SpreadError(f"{source}: {name} printed {len(values)} times")
-        if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
-            raise SpreadError(f"{source}: cannot read '{name} = {values[0]}'")
-        figures[name] = float(values[0])
-    return figures
+    """The named figures of a log, each a finite number."""
+    try:
+        return ngspice_io.read_figures(text, names, source)
+    except ngspice_io.OutputError as error:
+        raise SpreadError(str(error)) from None
 
 
 def read_log(path, names):
@@ -104,7 +88,7 @@ def read_params(text, names, source):
     """Values of .param lines (name = number), each defined exactly once."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?im)^\s*\.param\s+{re.escape(name)}\s*=\s*({NUMBER.pattern})\s*$", text)
+        found = re.findall(rf"(?im)^\s*\.param\s+{re.escape(name)}\s*=\s*({ngspice_io.NUMBER.pattern})\s*$", text)
         if len(found) != 1:
             raise SpreadError(f"{source}: {name} is defined {len(found)} times, not once")
         values[name] = float(found[0])
@@ -134,7 +118,7 @@ def read_rppd_mismatch(text, source):
     body = subckt_body(text, "rppd", source)
     values = {}
     for name in ("smm_rsh", "smm_w", "smm_l"):
-        found = re.findall(rf"(?im)^\s*\+\s*{name}\s*=\s*({NUMBER.pattern})", body)
+        found = re.findall(rf"(?im)^\s*\+\s*{name}\s*=\s*({ngspice_io.NUMBER.pattern})", body)
         if len(found) != 1:
             raise SpreadError(f"{source}: rppd {name} is given {len(found)} times, not once")
         values[name] = float(found[0])
@@ -144,7 +128,7 @@ def read_rppd_mismatch(text, source):
 def read_hbt_area_sigma(text, source):
     """Relative sigma of the area that the npn13G2 model draws for each instance."""
     body = subckt_body(text, "npn13G2", source)
-    found = re.findall(rf"(?i)qarea\s*=\s*'agauss\(\s*1\s*,\s*({NUMBER.pattern})\s*,", body)
+    found = re.findall(rf"(?i)qarea\s*=\s*'agauss\(\s*1\s*,\s*({ngspice_io.NUMBER.pattern})\s*,", body)
     if len(found) != 1:
         raise SpreadError(f"{source}: npn13G2 qarea agauss is given {len(found)} times, not once")
     return float(found[0])
@@ -211,7 +195,7 @@ def read_slope(path=SLOPE_FILE):
     path = Path(path)
     if not path.is_file():
         raise SpreadError(f"{path}: no slope file")
-    found = re.findall(rf"(?im)^\s*\.param\s+slope_v_per_k\s*=\s*({NUMBER.pattern})\s*$", path.read_text())
+    found = re.findall(rf"(?im)^\s*\.param\s+slope_v_per_k\s*=\s*({ngspice_io.NUMBER.pattern})\s*$", path.read_text())
     if len(found) != 1:
         raise SpreadError(f"{path}: slope_v_per_k is defined {len(found)} times, not once")
     return float(found[0])

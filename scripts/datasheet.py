@@ -55,6 +55,20 @@ RESISTOR_MODELS = ("rppd", "rsil")
 WIRING_MODELS = ("cparasitic",)
 
 
+# words for the model's error terms
+TERM_NAMES = {
+    "ideal_pair_and_ratios": "ideal diode pair through the mirror and R_out/R1",
+    "nf": "nf above 1, growing with temperature",
+    "reverse_early": "reverse Early effect",
+    "vbe_share": "Vbe share into ptat_out",
+    "emitter_resistance": "emitter resistance",
+    "self_heating": "self-heating",
+    "search_residual": "search residual",
+    "comparator_threshold": "comparator decision level",
+    "finite_gain": "finite gain",
+    "closed_loop_rest": "rest of the closed loop",
+}
+
 class DatasheetError(Exception):
     pass
 
@@ -1082,7 +1096,9 @@ def build(args):
         "with the loop closed until `ready` has been high for 16 cycles of the 1 MHz clock, then searches for "
         f"12 cycles. `done` rises {number(float(cal_row[2]['Least']), 3)} to "
         f"{number(float(cal_row[2]['Greatest']), 3)} µs after the later of the release and the end of that wait "
-        f"(calibration_time row, {cal_row[4]}). Read `ptat_out` only after `done`. A drop of `ready` or a low "
+        f"(calibration_time row, {cal_row[4]}). Read `ptat_out` 14 µs or more after `done`. Until then the "
+        "output stage's sink bias still settles through its low-pass after the loop closes, and the reading can "
+        "lie up to 0.2 °C low. A drop of `ready` or a low "
         "pulse on `rst_n` restarts the sequence.\n")
 
     doc.append("## Ports\n")
@@ -1161,7 +1177,8 @@ def build(args):
         f"{number(model['agreement'], 3)} °C of the "
         f"transistors at {model['corner']}. Its error terms at each temperature are below, in °C.\n")
     doc.append(table(["Term"] + [f"{number(temp)} °C" for temp in model['temps']],
-                     [[name] + [signed(value) for value in values_c] for name, values_c in model['terms'].items()]
+                     [[TERM_NAMES.get(name, name)] + [signed(value) for value in values_c]
+                      for name, values_c in model['terms'].items()]
                      + [["model total"] + [signed(value) for value in model['errors']]]) + "\n")
 
     doc.append("### Supply dependence\n")

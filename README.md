@@ -36,42 +36,43 @@ hot. A small hold amplifier keeps the core biased while the loop is open.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
-(`build/signoff/lead-full2`, the tree of this commit). In it molt_amp with its
-trim DAC is extracted from its layout and every other block is a schematic,
-which the Source column calls *extracted amplifier*. The model is not built
-yet. Temperature rows run at 0, 27, 55, 80 and 105 °C. The corners are
-typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and npn13G2 wcs)
-and fast (ff, 1.32 V, 105 °C, passives and npn13G2 bcs). The rows from
-"rsil and rppd skewed" down are the project's own, from the reviews of the
-plan and of the netlists (the design review, cases S1 to S3 and R1 to R3, and
-finding F4).
+(`build/signoff/molt`, on the circuits and benches of this commit). In it
+molt_amp with its trim DAC is extracted from its layout and every other block
+is a schematic, which the Source column calls *extracted amplifier*. The
+sensor bench samples ptat_out at 57.5 µs, about 16 µs after calibration ends.
+Temperature rows run at 0, 27, 55, 80 and 105 °C. The corners are typical (tt,
+1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and npn13G2 wcs) and fast (ff,
+1.32 V, 105 °C, passives and npn13G2 bcs). The rows from "rsil and rppd
+skewed" down are the project's own, from the reviews of the plan and of the
+netlists (the design review, cases S1 to S3 and R1 to R3, and finding F4).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, typical | ±2.5 °C | −0.12 to +0.77 °C | typical | extracted amplifier | met |
-| Temperature error, every corner | ±2.5 °C | −0.31 to +1.10 °C | fast, 0 °C worst | extracted amplifier | met |
-| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.10 °C) | fast, 0 °C | extracted amplifier | missed (stretch) |
-| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.38 mV, mean −0.14 mV) | slow | extracted amplifier | met |
+| Temperature error, typical | ±2.5 °C | +0.03 to +0.93 °C | typical | extracted amplifier | met |
+| Temperature error, every corner | ±2.5 °C | −0.07 to +1.19 °C | fast, 0 °C worst | extracted amplifier | met |
+| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.19 °C) | fast, 0 °C | extracted amplifier | missed (stretch) |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.34 mV, mean −0.10 mV) | slow | extracted amplifier | met |
 | Calibration time | ≤ 20 µs | 11.5 to 13.5 µs | slow, 55 °C worst | extracted amplifier | met |
 | Amplifier DC gain | ≥ 60 dB | 71.0 dB | slow, 105 °C | extracted | met |
 | Loop phase margin | ≥ 55° | 83.9° | fast, 0 °C | extracted amplifier | met |
 | Start-up from a 10 µs ramp | ≤ 30 µs | 26.3 µs | slow, 0 °C | extracted amplifier | met |
 | Supply current | ≤ 60 µA | 47.1 µA | typical | extracted amplifier | met |
-| Model agreement | ≤ 0.3 °C | not built | | model | pending |
+| Model agreement | ≤ 0.3 °C | 0.025 °C | typical, 105 °C | model against extracted amplifier | met |
 | SAR logic bench failures | 0 | 0 | Icarus | logic | met |
 | SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
 | SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
 | SAR hold slack, 5 % derate | ≥ 0 ns | 0.127 ns | slow and fast Liberty | routed | met |
 | SAR route violations | 0 | 0 | | routed | met |
-| Temperature error, rsil and rppd skewed | ±2.5 °C | −0.21 to +1.00 °C | fast, 105 °C worst | extracted amplifier | met |
+| Temperature error, rsil and rppd skewed | ±2.5 °C | 0.00 to +1.11 °C | fast, 105 °C worst | extracted amplifier | met |
 | Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | typical, 105 °C | extracted amplifier | met |
-| Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | −0.15 to +1.16 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
+| Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | +0.04 to +1.29 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
 | Trim span either side of code 64, 0 and 105 °C | ≥ ±6.4 mV | ±6.70 mV | slow, 0 °C | extracted amplifier | met |
 | Code found at 0 °C read at 105 °C and the reverse, ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20) | slow | extracted amplifier | met |
-| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.12 and −0.08 mV | slow, 0 and 105 °C | extracted amplifier | met |
-| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | −0.01 and +0.52 °C | slow, 0 and 105 °C | extracted amplifier | met |
+| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.06 and −0.08 mV | slow, 0 and 105 °C | extracted amplifier | met |
+| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | +0.63 and +0.16 °C | slow, 0 and 105 °C | extracted amplifier | met |
 
-The phase margin is the lower of the normal loop and the hold loop that runs
+The run ends in SIGNOFF PASS, and its three planted faults are caught. The
+phase margin is the lower of the normal loop and the hold loop that runs
 during calibration (hold loop 102° to 114°). The slope constant
 S = 1.574353 mV/K was fitted through 0 K to the typical runs with the
 `make slope` commands and is used unchanged at every corner and in every
@@ -79,16 +80,56 @@ sample. The supply current is bound at typical, 27 °C only, and because the
 core is biased PTAT it reaches 62 µA at fast, 105 °C. The kit's npn13G2
 mismatch model draws a 10 % area spread for every device, so the
 residual-offset samples read far off in temperature; as the architecture sets
-out, no row binds that term. `signoff/pending` lists what is not met or not
-built yet: the model, the datasheet, the 80 dB gain target, the centring of the
-search (case R2) and the mirror headroom of finding F9.
+out, no row binds that term, and the model reports it. `signoff/pending` lists
+what is not met yet: the 80 dB gain target, the centring of the search (case
+R2) and the mirror headroom of finding F9. The datasheet (`doc/datasheet.md`)
+has the plots, the noise estimate, the supply rejection, the mismatch report
+and the area.
+
+## Model
+
+The Python model in `model/molt_model.py` builds the reading from its terms,
+each a short function with its equation. ΔVbe is the ideal (kT/q) ln 8 raised
+by the npn13G2's emission coefficient nf with its growth in temperature, by
+the reverse Early effect, by the emitter resistance and lowered by
+self-heating. The core current is that ΔVbe plus the amplifier's input error
+over R1, and ptat_out is that current through the mirror into R_out plus the
+Vbe share of `molt_trim_bias`. The input error is what the 7-bit search leaves
+at its code, the comparator's decision level against the first stage's
+balance, the finite gain, and the rest of the closed loop.
+
+Every parameter comes from block simulations at the same corner, which the
+command bench `model` (`benches/model.py`) runs through signoff's netlist:
+`core_char` for the npn13G2 terms, `comparator` for the threshold and the DAC
+step (the model runs the search itself), `gain` for the amplifier's gain and
+holding input, `closed` (the whole loop at the model's code) for the mirror
+ratio, the Vbe share and the closed-loop input, and `noise` for a `.noise` run
+at the ADC's capacitor. The same command runs the sensor bench at the five
+temperatures and prints `agreement_c`, the largest difference between the two
+temperature errors. `make model` runs the bench at all three corners and adds
+the mismatch spread of `model/spread.py`.
+
+In the whole run above the model agrees with the transistors within
+0.025 °C at typical. `make model` gives 0.100 °C at slow and 0.502 °C at
+fast, where the transistors' transient has not reached the operating point
+that the model predicts, and at 0 °C the two searches end one code apart
+(design notes). The noise at the ADC's capacitor, integrated from 10 Hz to
+100 MHz, is 341 µV rms at typical, 27 °C, or 0.22 °C rms. This is an
+estimate from `.noise`, because ngspice's devices are silent in a transient.
+Over 5000 draws of the comparator and DAC mismatch at slow, 0 °C the model
+puts 0.992 of the residual offsets within 0.3 mV, and at typical, 105 °C it
+gives a reading sigma of 0.90 °C for MOS and resistor mismatch, 17.9 °C for
+the npn13G2 pair with the kit's mismatch model as installed and 6.8 °C with
+the geometry-scaled set proposed in the IHP Open PDK tracker ("HBT: General
+update mismatch parameter").
 
 ## Layout
 
 ![molt_amp layout](doc/molt_amp_layout.png)
 
 molt_amp with its trim DAC is drawn by `layout/molt_amp.tcl` from the kit's
-device generators in Magic and measures 209.20 µm by 216.06 µm (45,200 µm²).
+device generators in Magic and measures 209.20 µm by 216.06 µm (45,200 µm² by its cell box, 45,413 µm² as
+`signoff run signoff/molt_amp.toml` counts it).
 The input pair is drawn A B B A around its tail with dummies at both ends,
 the mirror load is interleaved the same way, and the two halves of the
 output-stage sink and of its cascode flank those of the replica. The DAC's 127
@@ -123,7 +164,9 @@ supply ramp ends. Until `ready` has been high for 16 clock cycles the SAR holds
 code 64 with the loop closed and `cal` low, so the core starts and settles as
 in normal operation. The search then takes 12 cycles, and `done` rises 11.5 to
 13.5 µs after the later of the release and the end of that wait. Read
-`ptat_out` only after `done`. A drop of `ready` or a low pulse on `rst_n`
+`ptat_out` 14 µs or more after `done`. Until then the output stage's sink bias
+still settles through its low-pass, and the reading can lie up to 0.2 °C low
+(design notes). A drop of `ready` or a low pulse on `rst_n`
 restarts the sequence.
 
 ## Getting started
@@ -147,7 +190,8 @@ unknown corner, or a supply or temperature outside them, stops with an error.
 | `make logic` | the SAR's self-checking bench and reset test in Icarus |
 | `make layout` | draws molt_amp with its trim DAC from `layout/molt_amp.tcl` in Magic into `build/layout/molt_amp.gds` |
 | `make extract` | runs `signoff extract` on the drawn amplifier and prints the LVS match and the wiring capacitance |
-| `make model`, `make datasheet` | not built yet; each stops with an error and stands in `signoff/pending` |
+| `make model` | the model bench at typical, slow and fast, then the mismatch spread of the residual offset and of the reading, into `build/model` |
+| `make datasheet` | the supply-rejection and schematic-amplifier runs, then `doc/datasheet.md` and its plots from the last whole runs in `build/signoff/molt` and `build/signoff/molt_amp` and from `build/model` |
 
 ## Sign-off
 
@@ -171,7 +215,9 @@ installs the Debian packages it needs and runs `make test`.
 | `layout/` | the Magic script that draws molt_amp with its trim DAC, and the rule check |
 | `rtl/` | the SAR and its co-simulation wrapper |
 | `benches/` | one ngspice deck for each bench, and the slope constant |
-| `model/` | the slope fit |
+| `model/` | the model, its mismatch spread, its records, the slope fit and the reading of ngspice output |
+| `scripts/` | the operating-point argument check and the datasheet generator |
+| `mk/` | make targets of the co-simulation, the model and the datasheet |
 | `flow/` | the OpenROAD configuration of the SAR and the script that runs it |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the logic bench, cases written here, planted faults |
