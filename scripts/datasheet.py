@@ -1210,8 +1210,8 @@ def build(args):
         f"The output noise is an estimate from an ngspice `.noise` analysis in the model bench "
         f"(`{rel(model_bench)}`), because ngspice devices are silent in a transient run, so no transient bench "
         f"shows it. At {model['corner']}, {number(model['noise_temp'])} °C it gives "
-        f"{number(model['noise_uv'], 3)} µV rms on "
-        f"`ptat_out` from {frequency_text(model['noise_band'][0])} to {frequency_text(model['noise_band'][1])}, or "
+        f"{number(model['noise_uv'], 3)} µV rms on the ADC's 2 pF while it tracks "
+        f"`ptat_out`, from {frequency_text(model['noise_band'][0])} to {frequency_text(model['noise_band'][1])}, or "
         f"{number(model['noise_c'], 3)} °C rms.\n")
 
     doc.append("### Start-up\n")
