@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import molt_model  # noqa: E402
 from model.ngspice_io import (OutputError, header_params, integrate_noise,  # noqa: E402
                               largest_difference, read_density, read_figures, read_model_card,
-                              run_ngspice, set_params)
+                              read_slope, run_ngspice, set_params)
 
 TEMPS_C = (0.0, 27.0, 55.0, 80.0, 105.0)
 NOISE_TEMP_C = 27.0
@@ -80,14 +80,6 @@ def run_deck(bench, temp_c, setup, params=None):
     return figures
 
 
-def read_slope():
-    text = (ROOT / "benches" / "slope.inc").read_text()
-    found = re.findall(r"(?im)^\s*\.param\s+slope_v_per_k\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"benches/slope.inc defines slope_v_per_k {len(found)} times")
-    return float(found[0])
-
-
 def simulate(setup):
     """Every block run of the model and the transistors' own sensor runs."""
     jobs = {}
@@ -128,7 +120,7 @@ def main():
         extra = sorted(header_params(Path(setup["header"]).read_text()))
         if extra:
             raise BenchError(f"the header sets {', '.join(extra)}, which this bench does not carry")
-        slope = read_slope()
+        slope = read_slope(ROOT / "benches" / "slope.inc")
         setup["gain_temp"] = float(os.environ["SIGNOFF_TEMP"])
         runs = simulate(setup)
 

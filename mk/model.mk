@@ -13,10 +13,14 @@ model: layout cosim
 	@status=0; signoff sim signoff/molt.toml model --corner typical,slow,fast -j 3 --samples 0 --out build/model/sim < /dev/null || status=$$?; \
 	  if [ $$status -gt 1 ]; then echo "make model: the model bench could not run" >&2; exit $$status; fi
 	@$(PYTHON) model/records.py --sim build/model/sim --out build/model/records.json
-	@$(MAKE) --no-print-directory model-spread RUN=$(RUN)
+	$(model_spread)
 
 # mismatch spread of the residual offset at slow and of the reading at typical, 105 C
 # The comparator and gain benches run on the extracted amplifier, so the layout is drawn first.
 model-spread: layout
-	@test -d "$(RUN)/spec/sensor" || { echo "error: $(RUN)/spec/sensor does not exist; give RUN=DIR of a whole signoff run with its mismatch samples" >&2; exit 1; }
-	$(PYTHON) model/spread.py --run "$(RUN)" --out build/model/spread.json
+	$(model_spread)
+
+define model_spread
+@test -d "$(RUN)/spec/sensor" || { echo "error: $(RUN)/spec/sensor does not exist; give RUN=DIR of a whole signoff run with its mismatch samples" >&2; exit 1; }
+$(PYTHON) model/spread.py --run "$(RUN)" --out build/model/spread.json
+endef

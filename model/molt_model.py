@@ -68,30 +68,29 @@ def self_heating(core):
     return core["dvbe_v"] - core["dvbe_cool_v"]
 
 
-def pair_dvbe(core, temp_c, current_a):
-    """dVbe(I) = n Vt ln 8 + (7/8) Re I + dV_sh I/I0"""
-    share = 1 - 1 / EMITTER_RATIO
-    return (apparent_ideality(core, temp_c) * ideal_dvbe(temp_c)
-            + share * emitter_resistance(core) * current_a
-            + self_heating(core) * current_a / core["current_a"])
-
-
 # loop and search
 
-def sar_code(threshold_v, step_v):
-    """Code that the 7-bit search ends on
+def sar_search(comp_high):
+    """Final code of the 7-bit search of rtl/molt_sar.sv
 
-    With the inputs shorted the comparator reads high while its threshold at
-    the trial code, thr(c) = thr(64) + (64 - c) step, lies above zero, and the
-    search keeps a bit on a high decision.
+    comp_high(code) is the comparator's decision with that code applied. A
+    high comp keeps the trial bit, as the code must still rise.
     """
     code = MID_CODE
     trial = MID_CODE
     for _ in range(CODE_BITS):
-        high = threshold_v + (MID_CODE - code) * step_v > 0
-        code = (code if high else code & ~trial) | (trial >> 1)
+        code = (code if comp_high(code) else code & ~trial) | (trial >> 1)
         trial >>= 1
     return code
+
+
+def sar_code(threshold_v, step_v):
+    """Code that the search ends on with the inputs shorted
+
+    The comparator reads high while its threshold at the trial code,
+    thr(c) = thr(64) + (64 - c) step, lies above zero.
+    """
+    return sar_search(lambda code: search_residual(threshold_v, step_v, code) > 0)
 
 
 def search_residual(threshold_v, step_v, code):
@@ -148,13 +147,15 @@ def mirror_ratio(closed):
     return (closed["vptat_v"] / closed["rout_ohm"] - closed["ictat_a"]) / core_current
 
 
-def core_current(core, closed, temp_c, input_v):
-    """I = (n Vt ln 8 + V_in) / (R1 - (7/8) Re - dV_sh/I0), from I R1 = dVbe(I) + V_in"""
+def effective_r1(core, closed):
+    """R_eff = R1 - (7/8) Re - dV_sh/I0, as Re and self-heating move dVbe with the current"""
     share = 1 - 1 / EMITTER_RATIO
-    drive = apparent_ideality(core, temp_c) * ideal_dvbe(temp_c) + input_v
-    resistance = (closed["r1_ohm"] - share * emitter_resistance(core)
-                  - self_heating(core) / core["current_a"])
-    return drive / resistance
+    return closed["r1_ohm"] - share * emitter_resistance(core) - self_heating(core) / core["current_a"]
+
+
+def core_current(core, closed, temp_c, input_v):
+    """I = (n Vt ln 8 + V_in) / R_eff, from I R1 = dVbe(I) + V_in"""
+    return (apparent_ideality(core, temp_c) * ideal_dvbe(temp_c) + input_v) / effective_r1(core, closed)
 
 
 def ptat_voltage(core, closed, temp_c, input_v):
@@ -179,10 +180,9 @@ def temperature_error(blocks, temp_c, slope_v_per_k):
 
     # Each voltage term goes through the output gain dT/dV = R_out m / (S R1).
     # Re and self-heating lower the effective R1, so they scale all of them.
-    share = 1 - 1 / EMITTER_RATIO
-    resistive = share * emitter_resistance(core)
+    resistive = (1 - 1 / EMITTER_RATIO) * emitter_resistance(core)
     heating = self_heating(core) / core["current_a"]
-    effective = closed["r1_ohm"] - resistive - heating
+    effective = effective_r1(core, closed)
     per_volt = closed["rout_ohm"] * mirror_ratio(closed) / (closed["r1_ohm"] * slope_v_per_k)
     vt_ln8 = ideal_dvbe(temp_c)
     drive = apparent_ideality(core, temp_c) * vt_ln8 + input_v

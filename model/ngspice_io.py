@@ -180,3 +180,14 @@ def run_ngspice(deck, log):
         raise OutputError(f"{deck.name}: ngspice exited with {done.returncode} ({tail[0].strip()}); see {log}")
     return text
 
+
+def read_slope(path):
+    """The slope constant S in V/K, defined once in a deck include."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: no slope file")
+    found = re.findall(rf"(?im)^\s*\.param\s+slope_v_per_k\s*=\s*({NUMBER.pattern})\s*$", path.read_text())
+    if len(found) != 1:
+        raise OutputError(f"{path}: slope_v_per_k is defined {len(found)} times, not once")
+    return float(found[0])
+

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ngspice_io  # noqa: E402
+from model.molt_model import sar_search  # noqa: E402
 
 CONFIG = "signoff/molt.toml"
 SLOPE_FILE = ROOT / "benches" / "slope.inc"
@@ -175,30 +176,11 @@ def rppd_sigma(rppd, width_um, length_um):
 
 # SAR search
 
-def sar_search(comp_high):
-    """Final code of the 7-bit search of rtl/molt_sar.sv.
-
-    comp_high(code) is the comparator's decision with that code applied. A
-    high comp keeps the trial bit, as the code must still rise.
-    """
-    trim = MID_CODE
-    trial = MID_CODE
-    for _ in range(CODE_BITS):
-        trim = (trim if comp_high(trim) else trim & ~trial) | (trial >> 1)
-        trial >>= 1
-    return trim
-
-
-# conversion to temperature
-
 def read_slope(path=SLOPE_FILE):
-    path = Path(path)
-    if not path.is_file():
-        raise SpreadError(f"{path}: no slope file")
-    found = re.findall(rf"(?im)^\s*\.param\s+slope_v_per_k\s*=\s*({ngspice_io.NUMBER.pattern})\s*$", path.read_text())
-    if len(found) != 1:
-        raise SpreadError(f"{path}: slope_v_per_k is defined {len(found)} times, not once")
-    return float(found[0])
+    try:
+        return ngspice_io.read_slope(path)
+    except ngspice_io.OutputError as error:
+        raise SpreadError(str(error)) from None
 
 
 def reading_k(ptat_v, slope_v_per_k):

@@ -126,12 +126,13 @@ class Bipolar(unittest.TestCase):
         core = core_figures(105.0, ideality=1.018 * (1 + 1.5e-4 * 78))
         self.assertAlmostEqual(molt_model.reverse_early_share(core, 105.0), 0.0, places=9)
 
-    def test_dvbe_grows_with_current_through_re(self):
-        print("test: dVbe at twice the current")
+    def test_core_current_through_re(self):
+        print("test: Re lowers the effective R1 by (7/8) Re")
         core = core_figures(27.0, heating_v=0.0)
-        low = molt_model.pair_dvbe(core, 27.0, 5e-6)
-        high = molt_model.pair_dvbe(core, 27.0, 10e-6)
-        self.assertAlmostEqual((high - low) * 1e6, 7 / 8 * 40 * 5, places=6)
+        closed = {"r1_ohm": 10.0e3}
+        self.assertAlmostEqual(molt_model.effective_r1(core, closed), 10.0e3 - 35.0, places=6)
+        current = molt_model.core_current(core, closed, 27.0, 0.0)
+        self.assertAlmostEqual(current * (10.0e3 - 35.0), 1.02 * molt_model.ideal_dvbe(27.0), places=12)
 
 
 class Search(unittest.TestCase):
