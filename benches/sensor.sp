@@ -17,12 +17,16 @@ MOLT sensor bench: power-up, calibration and one ADC sample
 
 * resistor skew
 * skew=1 sets rsil to its wcs sheet resistance and rppd to its bcs one, and
-* skew=-1 the reverse, to show the two film types moving apart.
+* skew=-1 the reverse, to show the two film types moving apart. The sheets are
+* changed by alterparam in the control block, and only when skew is not 0,
+* because ngspice applies a .param inside a false .if and would replace the
+* corner's own sheets in every run.
 .param skew=0
-.if (skew != 0)
-.param rsh_rsil={7.0*(1+0.14*skew)}
-.param rsh_rppd={260*(1-0.10*skew)}
-.endif
+.param rsil_skewed={7.0*(1+0.14*skew)}
+.param rppd_skewed={260*(1-0.10*skew)}
+.csparam skew_cs={skew}
+.csparam rsil_skewed_cs={rsil_skewed}
+.csparam rppd_skewed_cs={rppd_skewed}
 .param forced=0
 
 * npn and resistor mismatch
@@ -99,19 +103,24 @@ set num_threads=1
 * Only the kit's mismatch models draw an npn area (the others leave it at 0)
 * and know mm_ok, so the switches act in mismatch samples alone.
 let q1_area = @q.xdut.xcore.xq1.qnpn13g2[area]
-let mm_reset = 0
+let needs_reset = 0
 if q1_area ne 0
   if npn_mm eq 0
     alterparam npn13g2 mm_ok=0
-    let mm_reset = 1
+    let needs_reset = 1
   end
   if res_mm eq 0
     alterparam rppd mm_ok=0
     alterparam rsil mm_ok=0
-    let mm_reset = 1
+    let needs_reset = 1
   end
 end
-if mm_reset ne 0
+if skew_cs ne 0
+  alterparam rsh_rsil = $&rsil_skewed_cs
+  alterparam rsh_rppd = $&rppd_skewed_cs
+  let needs_reset = 1
+end
+if needs_reset ne 0
   reset
 end
 * A 20 ns step limit. With 50 ns and the first, harder start-up pull-down,
@@ -131,6 +140,10 @@ end
 * read-out window before the sample
 let t_from = tsample_cs - 1.5e-6
 let t_to = tsample_cs - 0.5e-6
+
+* R1 from its four units, so the resistor corner can be read from the log
+let r1_ohm = @n.xdut.xcore.xr1a.nr1[r_dc] + @n.xdut.xcore.xr1b.nr1[r_dc] + @n.xdut.xcore.xr1c.nr1[r_dc] + @n.xdut.xcore.xr1d.nr1[r_dc]
+echo "r1_ohm = $&r1_ohm"
 
 * timing
 meas tran t_done when v(done)=0.6 rise=1
