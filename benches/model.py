@@ -33,7 +33,7 @@ FIGURES = {
     "closed": ["vptat_v", "vin_v", "dvbe_v", "vr1_v", "r1_ohm", "rout_ohm", "ictat_a"],
     "gain": ["offset_uv", "gain_db", "pgate_v", "target_v"],
     "noise": ["vptat_v", "noise_total_uv"],
-    "sensor": ["temp_error_c", "vptat_v", "code", "offset_mv", "die_temp_c"],
+    "sensor": ["temp_error_c", "vptat_v", "code", "offset_mv", "die_temp_c", "r1_ohm"],
 }
 CARD = ["nf", "tnf", "ver", "re"]
 
@@ -194,6 +194,7 @@ def main():
         label = f"{temp:g}".replace(".", "p")
         print(f"error_{label}c = {result['error_c']:.6g}")
         print(f"transistor_error_{label}c = {result['transistor_error_c']:.6g}")
+    print(f"r1_ohm = {runs['sensor', NOISE_TEMP_C]['r1_ohm']:.6g}")
     print(f"noise_uv_rms = {noise_v * 1e6:.6g}")
     print(f"noise_c_rms = {noise_c:.6g}")
     print(f"agreement_c = {abs(difference):.6g}", flush=True)

@@ -29,6 +29,17 @@ DRAWS = {
 }
 
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
+CONTROL = re.compile(r"(?is)^\.control\s*$.*?^\.endc\s*$", re.M)
+
+# Starting point of the forced-code operating point
+# The core's Vbe falls about 1.85 mV/K from 0.75 V at 0 C, and delta-Vbe is
+# near 0.2 mV/K. The npn13G2 thermal nodes start at zero rise, because the
+# self-heating model returned NaN when gmin stepping started them elsewhere.
+VBE_0C_V = 0.75
+VBE_SLOPE_V_PER_K = -1.85e-3
+DVBE_V_PER_K = 0.2e-3
+R1_UNITS = ("xr1a", "xr1b", "xr1c", "xr1d")
+CORE_UNITS = ("xq1", "xq8nw", "xq8n", "xq8ne", "xq8w", "xq8e", "xq8sw", "xq8s", "xq8se")
 
 
 class BenchError(Exception):
@@ -62,7 +73,7 @@ def read_sensor_log(text, temp_c, source):
         ran = ", ".join(f"{temp:g}" for temp in sorted(temps))
         raise BenchError(f"{source}: ran at {ran} C, not {temp_c:g} C")
 
-    figures = read_figures(text, ["code", "offset_mv", "die_temp_c", *DRAWS], source)
+    figures = read_figures(text, ["code", "offset_mv", "die_temp_c", "r1_ohm", *DRAWS], source)
     if abs(figures["die_temp_c"] - temp_c) > 0.01:
         raise BenchError(f"{source}: die_temp_c is {figures['die_temp_c']:g}, not {temp_c:g}")
     code = figures["code"]
@@ -104,13 +115,44 @@ def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
     for name, vector in DRAWS.items():
         probe += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
     probe.append(".endc")
+    if code is not None:
+        body = forced_operating_point(body, temp_c, code)
     return "\n".join([title, f'.include "{header_path}"', f".temp {temp_c:g}",
                       f'.include "{netlist_path}"', *probe, *body, ".end", ""])
 
 
+def forced_operating_point(body, temp_c, code):
+    """The sensor body with its transient replaced by an operating point at a forced code."""
+    text = "\n".join(body)
+    if len(CONTROL.findall(text)) != 1:
+        raise BenchError(f"{SENSOR_DECK.name} must hold exactly one .control block")
+
+    vbe = VBE_0C_V + VBE_SLOPE_V_PER_K * temp_c
+    dvbe = DVBE_V_PER_K * (temp_c + 273.15)
+    thermal = " ".join(f"v(xdut.xcore.{unit}.t)=0" for unit in CORE_UNITS)
+    control = "\n".join([
+        f".nodeset v(xdut.va)={vbe:.4f} v(xdut.vb)={vbe:.4f} v(xdut.xcore.ne)={vbe - dvbe:.4f}",
+        f".nodeset {thermal}",
+        ".control",
+        "set num_threads=1",
+        "option reltol=1e-6 rshunt=1e12",
+        "op",
+        "let offset_mv = 1e3*(v(xdut.inp) - v(xdut.inn))",
+        "let die_temp_c = v(tk)",
+        f"let code = {code}",
+        "let r1_ohm = " + " + ".join(f"@n.xdut.xcore.{unit}.nr1[r_dc]" for unit in R1_UNITS),
+        'echo "die_temp_c = $&die_temp_c"',
+        'echo "r1_ohm = $&r1_ohm"',
+        'echo "code = $&code"',
+        'echo "offset_mv = $&offset_mv"',
+        ".endc",
+    ])
+    return CONTROL.sub(lambda match: control, text).splitlines()
+
+
 def run_sensor(name, temp_c, code, setup):
     """Run one sensor deck in the work folder and read its log."""
-    mode = "SAR search" if code is None else f"code {code} forced"
+    mode = "SAR search" if code is None else f"operating point at code {code}"
     title = f"MOLT trim drift: sensor at {temp_c:g} C, {mode}"
     deck = setup["work"] / f"{name}.sp"
     log = setup["work"] / f"{name}.log"
@@ -164,6 +206,8 @@ def main():
     worst = worst_offset(cold_to_hot["offset_mv"], hot_to_cold["offset_mv"])
     passed = int(worst <= LIMIT_MV)
     say(f"worst offset {worst:.4f} mV against {LIMIT_MV} mV, {'pass' if passed else 'FAIL'}")
+    print(f"cold_r1_ohm = {cold['r1_ohm']:.6g}")
+    print(f"hot_r1_ohm = {hot['r1_ohm']:.6g}")
     print(f"cold_code = {cold['code']}")
     print(f"hot_code = {hot['code']}")
     print(f"cold_cal_offset_mv = {cold['offset_mv']:.6g}")

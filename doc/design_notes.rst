@@ -539,20 +539,30 @@ analysis stopped in its operating point until the supply, which is the
 analysis's input source, carried an AC value.
 
 
-Two settled states at fast
---------------------------
+Resistor corner lost in the sensor bench
+----------------------------------------
 
-At fast, 27 °C the sensor's transient settles 0.22 mV below the operating
-point of the ``closed`` deck at the same code (62): ptat_out reads
-0.473784 V at 57.5 µs and 0.473807 V at 120.5 µs, against 0.474031 V, about
-0.14 °C. In the transient every npn13G2 Vbe sits 2.8 mV lower at the same
-current (va 0.703381 V against 0.706151 V, va less the Q8 emitter node
-55.135 mV against 55.146 mV), the trim bias's diode without self-heating
-included, while the input difference is within 5 µV. A 30 µs transient
-started from the operating point stays on it, so both states hold. At
-typical the two agree to 2 µV on va and 9 µV on ptat_out. The cause is not
-found. It limits the model's agreement at fast (``make model``), where no
-row binds it, and the temperature rows take the transient's state.
+ngspice applies a ``.param`` line inside an ``.if`` block even when the
+condition is false. The sensor bench held its resistor skew in such a block,
+so every run set rppd to 260 Ω/sq and rsil to 7.0 Ω/sq whatever the corner,
+and every sensor row at slow and fast, the trim drift row and the crossings
+ran on typical resistors. Two rppd units at the bcs sheet read 4722 Ω without
+the block and 5239 Ω with it at skew = 0.
+
+The same fault was first read as two settled states at fast: the ``closed``
+deck had the corner's sheet and the sensor deck did not, so the core current
+ratio between them was 1.1106 (260/234 is 1.111), and nf·VT·ln 1.111 is the
+2.76 mV by which every npn13G2 Vbe of the transient sat low.
+
+Fix: the sensor bench computes the skewed sheets as parameters and applies
+them with ``alterparam`` and ``reset`` in its control block, and only when
+skew is not 0. Every sensor run prints ``r1_ohm``, the sum of R1's four
+units at the end of the run, so the resistor corner can be read from each
+log (9407.8 Ω at fast, 0 °C on the bcs sheet, 11466 Ω there with
+``skew=-1``). At fast, 0 °C the search now ends at code 63 with +0.093 mV and
++0.68 °C, against code 62, +0.210 mV and +1.19 °C on the typical sheet
+(``signoff sim signoff/molt.toml sensor --corner fast --at temp=0 --at
+skew=-1,0,1``, extracted amplifier).
 
 Model against the transistors
 -----------------------------

@@ -77,6 +77,23 @@ class TrimDriftTest(unittest.TestCase):
         self.assertEqual(lines.count(".end"), 1)
         self.assertIn(".param forced=0", searched.splitlines())
 
+        # the forced deck takes an operating point, the searched one the sensor's transient
+        self.assertEqual(deck.count(".control"), 2)
+        self.assertIn("\nop\n", deck)
+        self.assertNotIn("\ntran ", deck)
+        self.assertIn("let code = 5", deck)
+        self.assertIn("v(xdut.va)=0.5557", deck)
+        self.assertIn("\ntran ", searched)
+        self.assertNotIn("\nop\n", searched)
+
+    def test_forced_deck_needs_one_control_block(self):
+        print("trim_drift: a sensor body with no or two control blocks must fail")
+        body = [".param forced=1", ".control", "tran 20n 1u", ".endc"]
+        self.assertIn("op", trim_drift.forced_operating_point(body, 27.0, 64))
+        for name, lines in {"none": body[:1], "two": body + body[1:]}.items():
+            with self.subTest(name), self.assertRaises(trim_drift.BenchError):
+                trim_drift.forced_operating_point(lines, 27.0, 64)
+
     def test_failed_setup_prints_no_figures(self):
         print("trim_drift: a run that cannot start exits non-zero with no figures")
         with tempfile.TemporaryDirectory() as folder:
