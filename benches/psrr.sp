@@ -10,7 +10,7 @@ bt tk 0 v=temper
 bslope ks 0 v=slope_v_per_k
 
 * sensor
-xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 molt
+xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 regulated molt
 
 * SAR outputs held after calibration
 * Normal mode at code 64. The sources drive the sar_* pins, so the kit buffers

@@ -33,22 +33,24 @@ vreset rst_n 0 pwl(0 0 22u 0 22.005u {vdd}
 + 80.2u {vdd} 80.205u 0 82u 0 82.005u {vdd} 100.2u {vdd} 100.205u 0 102u 0 102.005u {vdd}
 + 120.2u {vdd} 120.205u 0 122u 0 122.005u {vdd} 140.2u {vdd} 140.205u 0 142u 0 142.005u {vdd}
 + 160.2u {vdd} 160.205u 0 162u 0 162.005u {vdd})
+vregulated regulated 0 {vdd}
 vready ready 0 pwl(0 0 1.2u 0 1.205u {vdd} 160.7u {vdd} 160.705u 0 165.2u 0 165.205u {vdd})
 voffset offset 0 pwl(0 {offset1} 41u {offset1} 41.001u {offset2} 61u {offset2} 61.001u {offset3}
 + 81u {offset3} 81.001u {offset4} 101u {offset4} 101.001u {offset5} 121u {offset5} 121.001u {offset6}
 + 141u {offset6} 141.001u {offset7} 161u {offset7} 161.001u {offset8})
 
 * Bridges and the co-simulated SAR
-* d_cosim takes vector bits from the MSB, so the node lists are din[3:0] and
-* dout[9:0] of molt_sar_cosim.
+* d_cosim takes vector bits from the MSB, so the node lists are din[4:0] and
+* dout[10:0] of molt_sar_cosim. The monitor's regulated input is held high.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 .model sar_logic d_cosim simulation="build/cosim/molt_sar_cosim.so" delay=1n
 
-ain [ready comp rst_n clk] [ready_d comp_d rst_n_d clk_d] to_digital
-asar [ready_d comp_d rst_n_d clk_d] [done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_logic
-aout [done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done equalize cal trim6 trim5 trim4 trim3 trim2 trim1 trim0] to_analog
+ain [regulated ready comp rst_n clk] [regulated_d ready_d comp_d rst_n_d clk_d] to_digital
+asar [regulated_d ready_d comp_d rst_n_d clk_d]
++ [valid_d done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_logic
+aout [valid_d done_d eq_d cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [valid done equalize cal trim6 trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
 * Comparator stand-in
 * The trim DAC gives (2*code - 127) units. Half a code step (one unit) is

@@ -15,7 +15,7 @@ rsupply vsrc vdd 2
 csupply vdd 0 20p
 bt tk 0 v=temper
 
-xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 molt
+xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 regulated molt
 
 vcal sar_cal 0 pwl(0 0 {tcal} 0 {tcal+10n} {vdd})
 veq sar_eq 0 pwl(0 0 {tcal} 0 {tcal+10n} {vdd})

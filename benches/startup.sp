@@ -18,14 +18,14 @@ xbclk clkpin clkin vdd 0 sg13g2_buf_1
 xbrst rstpin 0 vdd 0 sg13g2_buf_1
 
 * sensor
-xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 molt
+xdut vdd 0 ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 regulated molt
 
 * SAR through d_cosim
-aadc [clkpin rstpin comp ready] [dclk drst dcomp dready] adcbridge
+aadc [clkpin rstpin comp ready regulated] [dclk drst dcomp dready dregulated] adcbridge
 .model adcbridge adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10)
-asar [dready dcomp drst dclk] [ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] null sarmodel
+asar [dregulated dready dcomp drst dclk] [dvalid ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] null sarmodel
 .model sarmodel d_cosim simulation="$ROOT/build/cosim/molt_sar_cosim.so" delay=1e-10
-adac [ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] [done qeq qcal qt6 qt5 qt4 qt3 qt2 qt1 qt0] dacbridge
+adac [dvalid ddone deq dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] [valid done qeq qcal qt6 qt5 qt4 qt3 qt2 qt1 qt0] dacbridge
 .model dacbridge dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
 
 * logic-to-pin interface, rescaled to the supply

@@ -5,10 +5,12 @@ module molt_sar (
     input  logic       rst_n,
     input  logic       ready,
     input  logic       comp,
+    input  logic       regulated,
     output logic [6:0] trim,
     output logic       cal,
     output logic       eq,
-    output logic       done
+    output logic       done,
+    output logic       valid
 );
 
     // Wait after ready before the search, in clk cycles
@@ -29,6 +31,15 @@ module molt_sar (
 
     localparam logic [6:0] MidCode = 7'b1000000;
 
+    // Wait after done or after the monitor reports regulation, in clk cycles
+    // At the slow corner the sink bias of the output stage takes about 16 us
+    // after close, and about 15 us after a brown-out, to bring the reading
+    // within 0.1 C, and the monitor clears about 1 us after the supply
+    // returns. valid rises HoldCycles + 3 edges after the later of the two.
+    localparam int HoldCycles = 16;
+    localparam int HoldWidth  = $clog2(HoldCycles + 1);
+    localparam logic [HoldWidth-1:0] HoldFull = HoldWidth'(HoldCycles);
+
     logic [1:0]             ready_sync;
     logic [SettleWidth-1:0] settle_count;
     logic                   core_up;
@@ -38,6 +49,9 @@ module molt_sar (
     logic                   searching;
     logic                   equalize_enable;
     logic                   equalize_allowed;
+    logic [1:0]             regulated_sync;
+    logic [HoldWidth-1:0]   hold_count;
+    logic                   valid_clear_n;
 
     // Synchronise ready and count the settle time
     // ready is only ever a reset here, so a drop clears the count at once
@@ -115,5 +129,38 @@ module molt_sar (
     end
 
     assign eq = clk & equalize_enable & equalize_allowed;
+
+    // Synchronise regulated and count the hold time after done
+    // A loss of regulation clears the count at once. The code is kept, because
+    // the offset it cancels is the amplifier's and a brown-out does not move
+    // it, and before done the count stays at zero, so the monitor never
+    // reaches the search.
+    always_ff @(posedge clk or negedge regulated) begin
+        if (!regulated) begin
+            regulated_sync <= 2'b00;
+            hold_count     <= '0;
+        end else begin
+            regulated_sync <= {regulated_sync[0], 1'b1};
+            if (!done) begin
+                hold_count <= '0;
+            end else if (regulated_sync[1] && hold_count != HoldFull) begin
+                hold_count <= hold_count + 1'b1;
+            end
+        end
+    end
+
+    // Drop valid at once on a loss of regulation, a drop of ready or a reset
+    // The clear is asynchronous because the reading leaves its band within
+    // tens of nanoseconds of a supply dip. It only ever lowers valid, so a
+    // glitch on regulated costs a hold time and nothing else.
+    assign valid_clear_n = rst_n & ready & regulated;
+
+    always_ff @(posedge clk or negedge valid_clear_n) begin
+        if (!valid_clear_n) begin
+            valid <= 1'b0;
+        end else begin
+            valid <= done && (hold_count == HoldFull);
+        end
+    end
 
 endmodule

@@ -1,6 +1,6 @@
 * MOLT sensor top level
 
-.subckt molt vdd vss ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6
+.subckt molt vdd vss ptat_out comp ready sar_cal sar_eq sar_t0 sar_t1 sar_t2 sar_t3 sar_t4 sar_t5 sar_t6 regulated
 
 * analog blocks
 xcore vdd vss pgate va vb ibias vcas molt_core
@@ -10,6 +10,7 @@ xhold vdd vss va vb pgate molt_hold
 xtrimbias vdd vss pgate ibias tbias ptat_out molt_trim_bias
 xstart vdd vss pgate sense molt_startup
 xout vdd vss pgate vcas ptat_out molt_output
+xmonitor vdd vss va vb ibias steady molt_monitor
 
 * comparator inverter
 xcomp comp cmp vdd vss sg13g2_inv_1
@@ -18,6 +19,9 @@ xcomp comp cmp vdd vss sg13g2_inv_1
 * The start-up block's sense node rises once the core passes about a fifth of
 * its current; a kit buffer gives the SAR a clean edge.
 xready ready sense vdd vss sg13g2_buf_1
+
+* loop regulated
+xregulated regulated steady vdd vss sg13g2_buf_1
 
 * control drivers
 * Every SAR output reaches the switches through a kit cell, so the gates see real edges

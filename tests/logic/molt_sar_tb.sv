@@ -14,11 +14,13 @@ module molt_sar_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       ready = 1'b0;
+    logic       regulated = 1'b1;
     logic       comp;
     logic [6:0] trim;
     logic       cal;
     logic       eq;
     logic       done;
+    logic       valid;
 
     // Second SAR whose ready is unknown until the reset test drives it
     bit         ready_known = 1'b0;
@@ -27,6 +29,7 @@ module molt_sar_tb;
     logic       power_up_cal;
     logic       power_up_eq;
     logic       power_up_done;
+    logic       power_up_valid;
 
     int offset_uv = 0;
     int failures = 0;
@@ -35,6 +38,9 @@ module molt_sar_tb;
     int runs = 0;
     int ready_runs = 0;
     int wake_edges;
+    int valid_edge;
+    int hold_edges;
+    int edge_number = 0;
     int eq_rises = 0;
     int output_events = 0;
     bit equalized = 1'b0;
@@ -43,22 +49,26 @@ module molt_sar_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .ready (ready),
-        .comp  (comp),
-        .trim  (trim),
-        .cal   (cal),
-        .eq    (eq),
-        .done  (done)
+        .comp      (comp),
+        .regulated (regulated),
+        .trim      (trim),
+        .cal       (cal),
+        .eq        (eq),
+        .done      (done),
+        .valid     (valid)
     );
 
     molt_sar power_up (
         .clk   (clk),
         .rst_n (rst_n),
         .ready (power_up_ready),
-        .comp  (comp),
-        .trim  (power_up_trim),
-        .cal   (power_up_cal),
-        .eq    (power_up_eq),
-        .done  (power_up_done)
+        .comp      (comp),
+        .regulated (regulated),
+        .trim      (power_up_trim),
+        .cal       (power_up_cal),
+        .eq        (power_up_eq),
+        .done      (power_up_done),
+        .valid     (power_up_valid)
     );
 
     // Clock, rising edges at 500 ns + k us
@@ -85,6 +95,9 @@ module molt_sar_tb;
         comp <= equalized ? decide(trim, offset_uv) : 1'bx;
         equalized = 1'b0;
     end
+
+    // Count rising edges from the last release of rst_n
+    always @(posedge clk) edge_number++;
 
     // Count output events
     always @(trim or cal or eq or done) output_events++;
@@ -118,17 +131,18 @@ module molt_sar_tb;
         return upper | (7'd1 << bit_index);
     endfunction
 
-    function automatic int unknown_bits(input logic [9:0] value);
+    function automatic int unknown_bits(input logic [10:0] value);
         int count = 0;
-        for (int i = 0; i < 10; i++) begin
+        for (int i = 0; i < 11; i++) begin
             if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         end
         return count;
     endfunction
 
     function automatic int unknown_outputs();
-        return unknown_bits({done, eq, cal, trim})
-             + unknown_bits({power_up_done, power_up_eq, power_up_cal, power_up_trim});
+        return unknown_bits({valid, done, eq, cal, trim})
+             + unknown_bits({power_up_valid, power_up_done, power_up_eq, power_up_cal,
+                             power_up_trim});
     endfunction
 
     task automatic fail(input string message);
@@ -150,9 +164,9 @@ module molt_sar_tb;
         done_expected = (n >= DoneCycle);
         checks++;
         if (trim !== trim_expected || cal !== cal_expected || eq !== eq_expected
-            || done !== done_expected) begin
-            fail($sformatf("%s cycle %0d clk %0d: trim %b cal %b eq %b done %b, expected %b %b %b %b",
-                           label, n, clock_high, trim, cal, eq, done,
+            || done !== done_expected || valid !== 1'b0) begin
+            fail($sformatf("%s cycle %0d clk %0d: trim %b cal %b eq %b done %b valid %b, expected %b %b %b %b 0",
+                           label, n, clock_high, trim, cal, eq, done, valid,
                            trim_expected, cal_expected, eq_expected, done_expected));
         end
         check_power_up(label);
@@ -160,8 +174,10 @@ module molt_sar_tb;
 
     task automatic check_reset_state(input string label);
         checks++;
-        if (trim !== 7'b1000000 || cal !== 1'b0 || eq !== 1'b0 || done !== 1'b0) begin
-            fail($sformatf("%s: in reset trim %b cal %b eq %b done %b", label, trim, cal, eq, done));
+        if (trim !== 7'b1000000 || cal !== 1'b0 || eq !== 1'b0 || done !== 1'b0
+            || valid !== 1'b0) begin
+            fail($sformatf("%s: in reset trim %b cal %b eq %b done %b valid %b", label, trim, cal,
+                           eq, done, valid));
         end
         check_power_up(label);
     endtask
@@ -170,10 +186,11 @@ module molt_sar_tb;
     task automatic check_power_up(input string label);
         if (!ready_known) return;
         checks++;
-        if ({power_up_done, power_up_eq, power_up_cal, power_up_trim} !== {done, eq, cal, trim}) begin
-            fail($sformatf("%s: second SAR trim %b cal %b eq %b done %b, first %b %b %b %b", label,
-                           power_up_trim, power_up_cal, power_up_eq, power_up_done,
-                           trim, cal, eq, done));
+        if ({power_up_valid, power_up_done, power_up_eq, power_up_cal, power_up_trim}
+            !== {valid, done, eq, cal, trim}) begin
+            fail($sformatf("%s: second SAR trim %b cal %b eq %b done %b valid %b, first %b %b %b %b %b",
+                           label, power_up_trim, power_up_cal, power_up_eq, power_up_done,
+                           power_up_valid, trim, cal, eq, done, valid));
         end
     endtask
 
@@ -224,6 +241,7 @@ module molt_sar_tb;
         running    = 1'b1;
         runs++;
         rst_n = 1'b1;
+        edge_number = 0;
         #1 check_cycle(0, final_code, clk, label);
         @(posedge clk);
         for (int n = 1; n <= LastCycle && running; n++) begin
@@ -357,6 +375,105 @@ module molt_sar_tb;
         if (count == 0) fail("case file holds no offsets");
     endtask
 
+    // Check the held code and valid up to two edges past rise_edge
+    // Edges are counted from the release of rst_n. valid must be high from
+    // rise_edge on and low before it, while the code and done stay.
+    task automatic hold_valid(input int rise_edge, input logic [6:0] code, input string label);
+        while (edge_number < rise_edge + 2) begin
+            @(posedge clk);
+            #(Period / 4);
+            checks++;
+            if (valid !== (edge_number >= rise_edge) || trim !== code || done !== 1'b1
+                || cal !== 1'b0 || eq !== 1'b0) begin
+                fail($sformatf("%s edge %0d: valid %b trim %b done %b cal %b eq %b, expected valid %b trim %b",
+                               label, edge_number, valid, trim, done, cal, eq,
+                               edge_number >= rise_edge, code));
+            end
+            check_power_up(label);
+        end
+    endtask
+
+    // Calibrate and check that valid rises only after the hold count
+    task automatic calibrate_to_valid(input int offset, input string label);
+        reset_until(1500, 500, {label, " reset"});
+        calibrate(offset, LastCycle + 1, 0, label);
+        hold_valid(valid_edge, nearest_code(offset), {label, ", hold after done"});
+    endtask
+
+    // Drop regulated after valid, then raise it again after low ns
+    // valid must fall within a nanosecond and come back after the hold count,
+    // with the code kept.
+    task automatic regulation_loss(input int offset, input int phase, input int low,
+                                   input string label);
+        logic [6:0] code;
+        $display("case %s: regulated low at %0d ns after an edge for %0d ns", label, phase, low);
+        code = nearest_code(offset);
+        calibrate_to_valid(offset, label);
+        @(posedge clk);
+        #(phase) regulated = 1'b0;
+        #1;
+        checks++;
+        if (valid !== 1'b0) fail($sformatf("%s: valid %b 1 ns after regulated fell", label, valid));
+        #(low - 1) regulated = 1'b1;
+        checks++;
+        if (valid !== 1'b0 || trim !== code || done !== 1'b1) begin
+            fail($sformatf("%s: as regulated rises valid %b trim %b done %b", label, valid, trim,
+                           done));
+        end
+        hold_valid(edge_number + hold_edges, code, {label, ", after regulated rose"});
+    endtask
+
+    // Drop regulated during a calibration
+    // The search must run as if nothing happened. valid rises at the usual
+    // edge after done, or hold_edges after regulated returns if that is later.
+    task automatic regulation_loss_in_calibration(input int offset, input int cycle,
+                                                  input int phase, input int low,
+                                                  input string label);
+        int rise_edge;
+        int return_edge;
+        $display("case %s: regulated low in cycle %0d at %0d ns for %0d ns", label, cycle, phase,
+                 low);
+        reset_until(1500, 500, {label, " reset"});
+        fork
+            calibrate(offset, LastCycle + 1, 0, label);
+            begin
+                repeat (cycle) @(posedge clk);
+                #(phase) regulated = 1'b0;
+                #(low) regulated = 1'b1;
+            end
+        join
+        // first edge after regulated rose, counted from release
+        return_edge = cycle + (phase + low) / Period + 1;
+        rise_edge = valid_edge;
+        if (return_edge + hold_edges - 1 > rise_edge) rise_edge = return_edge + hold_edges - 1;
+        hold_valid(rise_edge, nearest_code(offset), {label, ", hold after done"});
+    endtask
+
+    // Drop ready or pulse rst_n after valid
+    task automatic valid_cleared(input int offset, input bit by_ready, input string label);
+        $display("case %s", label);
+        calibrate_to_valid(offset, label);
+        @(posedge clk);
+        #300;
+        if (by_ready) ready = 1'b0;
+        else rst_n = 1'b0;
+        #1;
+        checks++;
+        if (valid !== 1'b0) fail($sformatf("%s: valid %b 1 ns after the drop", label, valid));
+        if (by_ready) begin
+            hold_reset(2, {label, ", ready low"});
+            @(posedge clk);
+            #200 ready = 1'b1;
+            hold_reset(wake_edges, {label, ", waiting for the core"});
+            ready_runs++;
+            calibrate(-offset, LastCycle + 1, 0, {label, " after the drop"});
+        end else begin
+            #(199) check_reset_state({label, ", in reset"});
+            calibrate(-offset, LastCycle + 1, 0, {label, " after the reset"});
+        end
+        hold_valid(valid_edge, nearest_code(-offset), {label, ", hold after done"});
+    endtask
+
     int failures_before;
 
     initial begin
@@ -365,6 +482,10 @@ module molt_sar_tb;
         $timeformat(-9, 0, " ns", 0);
 
         wake_edges = SyncCycles + dut.SettleCycles;
+        // valid rises at this edge after release with regulated high all along,
+        // and hold_edges after regulated rises once done is high
+        valid_edge = DoneCycle + dut.HoldCycles + 1;
+        hold_edges = SyncCycles + dut.HoldCycles + 1;
 
         // Reset from the unknown power-up state
         // rst_n is asserted while clk is high, after an edge has clocked the
@@ -460,6 +581,19 @@ module molt_sar_tb;
         ready_drop(-3333, LastCycle, 200, 30, 800, 4444, "ready low after done");
         ready_drop(50, LastCycle, 900, 0, 50, -50, "ready dip after done");
         $display("case ready drop: %0d failures", failures - failures_before);
+
+        // Lose regulation after valid and during calibrations
+        failures_before = failures;
+        calibrate_to_valid(1234, "valid after done");
+        regulation_loss(-3170, 300, 2500, "regulation lost for 2.5 us");
+        regulation_loss(6300, 700, 2, "regulated glitch of 2 ns");
+        regulation_loss(-20, 100, 30000, "regulation lost for 30 us");
+        regulation_loss_in_calibration(2000, 5, 300, 2000, "regulated low mid-search");
+        regulation_loss_in_calibration(-4000, 2, 600, 400, "regulated low during settle");
+        regulation_loss_in_calibration(50, 8, 200, 12000, "regulated low from the search past done");
+        valid_cleared(3333, 1'b1, "ready low after valid");
+        valid_cleared(-1234, 1'b0, "rst_n low after valid");
+        $display("case valid: %0d failures", failures - failures_before);
 
         $display("summary runs=%0d ready_runs=%0d checks=%0d failures=%0d reset_unknowns=%0d",
                  runs, ready_runs, checks, failures, reset_unknowns);
