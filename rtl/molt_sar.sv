@@ -32,10 +32,11 @@ module molt_sar (
     localparam logic [6:0] MidCode = 7'b1000000;
 
     // Wait after done or after the monitor reports regulation, in clk cycles
-    // At the slow corner the sink bias of the output stage takes about 16 us
-    // after close, and about 15 us after a brown-out, to bring the reading
-    // within 0.1 C, and the monitor clears about 1 us after the supply
-    // returns. valid rises HoldCycles + 3 edges after the later of the two.
+    // At the slow corner the output stage's sink bias takes about 16 us after
+    // close, and about 14 us after a brown-out, to bring the reading within
+    // 0.1 C, while the monitor clears within about 1 us of the supply's
+    // return. valid rises HoldCycles + 1 edges after done, or HoldCycles + 3
+    // edges after regulated rises, whichever is later.
     localparam int HoldCycles = 16;
     localparam int HoldWidth  = $clog2(HoldCycles + 1);
     localparam logic [HoldWidth-1:0] HoldFull = HoldWidth'(HoldCycles);

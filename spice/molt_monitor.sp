@@ -21,7 +21,7 @@ xpc_bn nb db vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 
 * current comparators
 * Each side's copy is set against 7/6 of the other side's, so oh rises only
-* once va sits about 5 mV above vb, and ol for the reverse. Both rest at vss
+* once va sits about 6 mV above vb at 27 C, and ol for the reverse. Both rest at vss
 * while the loop regulates, which keeps the decision clean at 0.8 V of supply,
 * where a comparator resting near vdd could no longer swing.
 xnd_a na na vss vss sg13_lv_nmos w=3u l=4u ng=6
@@ -37,11 +37,13 @@ xnf_l quiet ol vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xpquiet quiet da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 
 * supply headroom
-* Below about 0.9 V of supply the pair and the core's mirrors lose their
-* headroom together, and the pair then reads no difference at all, so quiet
-* is also pulled low while vdd sits less than about 0.2 V above va. The sense
-* device is wide and short for a sharp subthreshold turn-on, and its current
-* is bounded by the sink of eight series quarter fingers, about 30 nA.
+* Near 0.9 V of supply the pair and the core's mirrors lose their headroom
+* together, and the pair then reads no difference at all, so quiet is also
+* pulled low while vdd sits less than 0.19 V (tt) to 0.26 V (ss) above va.
+* The sense device is wide and short to turn on well below its threshold, and
+* its current is bounded by the sink of eight series quarter fingers, about
+* 30 nA. That small current makes this path the slow one, 0.7 to 1 us from
+* the first edge of a dip to a low ok.
 xphead head va vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xnhead1 head ibias sh1 vss sg13_lv_nmos w=0.5u l=4u ng=1
 xnhead2 sh1 ibias sh2 vss sg13_lv_nmos w=0.5u l=4u ng=1
