@@ -195,31 +195,42 @@ while k lt n
 end
 
 echo "cal_monitor_drops = $&cal_drops"
-let valid_error_c = worst
 let valid_error_raw_c = worst_raw
-echo "valid_error_c = $&valid_error_c"
 echo "valid_error_raw_c = $&valid_error_raw_c"
 
+* check that valid was high before the event
+* With valid low all along no reading is taken, and the error and drop
+* figures would pass without testing anything, so they are left out.
+let t_before = tevent_cs - 10n
+meas tran valid_before find v(valid) at=$&t_before
+let valid_error_c = worst
+
 * event figures, in us from the first supply edge or from the supply's return
-if event_cs gt 0.5
-  let step_valid_drop = valid_drops gt 0
-  echo "step_valid_drop = $&step_valid_drop"
-  let step_settle_us = (t_outside - tevent_cs)*1e6
-  echo "step_settle_us = $&step_settle_us"
+if valid_before lt 0.6
+  echo "dip: valid was low before the event; no valid figures"
 else
-  if t_valid_fall lt 0 or t_valid_back lt 0 or t_leave lt 0 or t_outside lt 0
-    echo "dip: valid or the reading did not move ($&t_valid_fall $&t_valid_back $&t_leave $&t_outside); no dip figures"
+  if event_cs gt 0.5
+    let step_valid_drop = valid_drops gt 0
+    let step_settle_us = (t_outside - tevent_cs)*1e6
+    echo "valid_error_c = $&valid_error_c"
+    echo "step_valid_drop = $&step_valid_drop"
+    echo "step_settle_us = $&step_settle_us"
   else
-    let valid_fall_ns = (t_valid_fall - tevent_cs)*1e9
-    let read_leave_ns = (t_leave - tevent_cs)*1e9
-    let read_back_us = (t_outside - treturn_cs)*1e6
-    let valid_back_us = (t_valid_back - treturn_cs)*1e6
-    let valid_margin_us = valid_back_us - read_back_us
-    echo "valid_fall_ns = $&valid_fall_ns"
-    echo "read_leave_ns = $&read_leave_ns"
-    echo "read_back_us = $&read_back_us"
-    echo "valid_back_us = $&valid_back_us"
-    echo "valid_margin_us = $&valid_margin_us"
+    if t_valid_fall lt 0 or t_valid_back lt 0 or t_leave lt 0 or t_outside lt 0
+      echo "dip: valid or the reading did not move ($&t_valid_fall $&t_valid_back $&t_leave $&t_outside); no dip figures"
+    else
+      let valid_fall_ns = (t_valid_fall - tevent_cs)*1e9
+      let read_leave_ns = (t_leave - tevent_cs)*1e9
+      let read_back_us = (t_outside - treturn_cs)*1e6
+      let valid_back_us = (t_valid_back - treturn_cs)*1e6
+      let valid_margin_us = valid_back_us - read_back_us
+      echo "valid_error_c = $&valid_error_c"
+      echo "valid_fall_ns = $&valid_fall_ns"
+      echo "read_leave_ns = $&read_leave_ns"
+      echo "read_back_us = $&read_back_us"
+      echo "valid_back_us = $&valid_back_us"
+      echo "valid_margin_us = $&valid_margin_us"
+    end
   end
 end
 .endc
