@@ -580,3 +580,107 @@ temperatures carry the two settled states of the note above (0.14 to
 0.18 °C). Each of these is a difference between the transistors' transient
 and the model's operating points, not an error of a term, so the terms were
 left as they are.
+
+Regulation monitor and valid
+----------------------------
+
+The regulation monitor (``molt_monitor``) gives the SAR a ``regulated``
+signal, from which the SAR makes ``valid``. A small NMOS pair on va and vb,
+biased from a quarter finger of the amplifier's bias diode, compares each
+side's current against 7/6 of the other's, so either side pulls a shared node
+low once va and vb lie a few millivolts apart. In a brown-out va and vb fall
+together and the pair reads no difference, so a wide PMOS from vdd with its
+gate on va pulls the same node low when vdd comes too close to va. Two
+inverters square the result, and a kit buffer drives ``regulated``. An
+amplifier output near its lower rail drives the core mirrors out of
+saturation and pulls va and vb apart, and one near vdd cuts the core current
+and drops ``ready``, so in both cases ``valid`` falls.
+
+The SAR drops ``valid`` asynchronously on a low ``regulated``, ``ready`` or
+``rst_n``, keeps its code, and raises ``valid`` again 16 cycles after
+``regulated`` has passed its two-stage synchronizer. Before ``done`` the hold
+count stays at zero, so the monitor cannot reach the search. The ``dip``
+bench runs a 5 µs brown-out to 0.8 V with 100 ns edges at 64 µs, after
+calibration (``event=0``), or a 100 ns step to the other end of the supply
+range that is then held (``event=1``). The supply reaches the sensor through
+2 Ω and 20 pF. The figures below come from ``signoff sim signoff/molt.toml
+dip --corner CORNER --at event=0 --schematic`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+   * - Code
+     - 64
+     - 63
+   * - Monitor drops during calibration (``cal_monitor_drops``)
+     - 0
+     - 0
+   * - valid falls after the first edge (``valid_fall_ns``)
+     - 669 ns
+     - 973 ns
+   * - Reading leaves 0.1 °C (``read_leave_ns``)
+     - 5.2 ns
+     - 6.2 ns
+   * - Reading back within 0.1 °C after the supply returns (``read_back_us``)
+     - 5.26 µs
+     - 14.58 µs
+   * - valid back after the supply returns (``valid_back_us``)
+     - 18.30 µs
+     - 18.30 µs
+   * - Worst confirmed reading while valid is high (``valid_error_c``)
+     - 0.007 °C
+     - 0.041 °C
+   * - Worst reading while valid is high (``valid_error_raw_c``)
+     - 19.15 °C
+     - 14.05 °C
+
+With ``event=1`` at 1.08 and 1.32 V of starting supply (``--at event=1 --at
+vdd=1.08,1.32``, schematic) ``valid`` stayed high through every step, the
+monitor never fell during calibration, and the reading moved by up to 4.61 °C
+at typical and 3.17 °C at slow, back within 0.1 °C 2.3 to 3.0 µs after the
+step, with a shift of −0.11 to +0.18 °C.
+
+Against the tree without the monitor, the sensor bench at typical, 27 °C
+ends on the same code 64 with the same residual offset (−0.080 mV), reads
+0.003 °C lower (−0.385 against −0.381 °C) and draws 0.87 µA more (48.38
+against 47.51 µA). The start-up bench at slow settles in 27.56 µs against
+26.78 µs at 0 °C and 25.09 against 24.89 µs at 105 °C, because the pair's
+gates load va and vb. Both are ``signoff sim`` runs on the schematic.
+
+Readings at the first edge of a dip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Counted as they are taken, readings with ``valid`` high lay up to 19.15 °C
+(typical) and 14.05 °C (slow) from the settled value. The reading leaves its
+band about 6 ns after the supply's first edge, while ``valid`` falls 0.7 to
+1 µs later. The cause is the monitor's supply-headroom path, which alone sees
+a brown-out and whose sense device is bounded by a sink of about 30 nA.
+
+Fix: a sample counts only if ``valid`` is still high 2 µs after it was taken.
+The interface states the rule for the ADC, and the ``dip`` bench applies it
+(``tconfirm``) to ``valid_error_c`` and still prints the raw figure as
+``valid_error_raw_c``. The monitor was left as it is.
+
+Error figure met with valid low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dip`` bench took the worst error over the readings with ``valid``
+high, starting from zero, so a run in which ``valid`` never rose would have
+met the row with 0 °C, and a step taken before ``valid`` rose would have
+counted no drop. Fix: the bench leaves ``valid_error_c`` and
+``step_valid_drop`` out unless ``valid`` is high 10 ns before the event, so
+such a run fails for a missing figure.
+
+Loop benches without the monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``loop``, ``closed`` and ``noise`` benches wire the blocks of
+``molt.sp`` by hand and were left without the monitor, whose pair and
+headroom device put their gates on va and vb. Fix: each bench now places the
+monitor as ``molt.sp`` does. The monitor costs the loop about 1° of phase
+margin: 82.6° against 83.8° without it at fast, 0 °C, and 83.4° against
+84.3° at typical, 0 °C (``signoff sim signoff/molt.toml loop --corner
+fast,typical --schematic``, schematic).

@@ -151,9 +151,9 @@ module molt_sar (
     end
 
     // Drop valid at once on a loss of regulation, a drop of ready or a reset
-    // The clear is asynchronous because the reading leaves its band within
-    // tens of nanoseconds of a supply dip. It only ever lowers valid, so a
-    // glitch on regulated costs a hold time and nothing else.
+    // The clear is asynchronous because the reading leaves its band a few
+    // nanoseconds into a supply dip. It only ever lowers valid, so a glitch
+    // on regulated costs a hold time and nothing else.
     assign valid_clear_n = rst_n & ready & regulated;
 
     always_ff @(posedge clk or negedge valid_clear_n) begin

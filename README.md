@@ -145,8 +145,8 @@ the space beside wide lines on Metal1 to Metal5 and TopMetal2 on the GDS.
 
 The analog macro `molt` (`spice/molt.sp`) and the SAR `molt_sar`
 (`rtl/molt_sar.sv`) are placed side by side. The SAR's `trim`, `cal` and `eq`
-outputs drive the macro's `sar_*` pins, and the macro's `comp` and `ready`
-drive the SAR.
+outputs drive the macro's `sar_*` pins, and the macro's `comp`, `ready` and
+`regulated` drive the SAR.
 
 | Port | Block | Direction | Description |
 |---|---|---|---|
@@ -154,10 +154,13 @@ drive the SAR.
 | ptat_out | molt | analog out | PTAT voltage, read as T = V(ptat_out)/S − 273.15 °C with S = 1.574353 mV/K. The ADC must track it for at least 2.5 µs on its 2 pF |
 | ready | molt | out | High once the core carries about a fifth of its current |
 | comp | molt | out | Comparator decision, high while the code must still rise |
+| regulated | molt | out | Regulation monitor, low while va and vb lie more than a few millivolts apart or vdd leaves too little headroom above va |
 | sar_cal, sar_eq, sar_t0 to sar_t6 | molt | in | From the SAR's `cal`, `eq` and `trim[6:0]` |
 | clk | molt_sar | in | 1 MHz calibration clock |
 | rst_n | molt_sar | in | Asynchronous reset, low during power-up |
 | done | molt_sar | out | High two cycles after the loop closes |
+| regulated | molt_sar | in | From the macro's `regulated` |
+| valid | molt_sar | out | High while ptat_out can be read. A sample counts only if `valid` is still high 2 µs after it was taken |
 
 You can release `rst_n` at any time after vdd is valid, even before the
 supply ramp ends. Until `ready` has been high for 16 clock cycles the SAR holds
@@ -168,6 +171,23 @@ in normal operation. The search then takes 12 cycles, and `done` rises 11.5 to
 still settles through its low-pass, and the reading can lie up to 0.2 °C low
 (design notes). A drop of `ready` or a low pulse on `rst_n`
 restarts the sequence.
+
+`valid` rises 17 µs after `done` and tells the ADC when a reading can be
+used. It falls at once, without waiting for a clock edge, when `regulated`,
+`ready` or `rst_n` falls. After a loss of regulation the SAR keeps its code,
+because the offset it cancels is the amplifier's own and a supply dip does not
+move it, and `valid` rises again on the 19th clock edge after `regulated`
+returns. While `done` is low the SAR ignores `regulated`, so the open loop of
+a calibration never disturbs the search. A loss of the core current drops
+`ready` and restarts the sequence as before.
+
+Note that a dip moves `ptat_out` within about 6 ns of its first edge, while
+the monitor needs 0.7 to 1 µs to lower `regulated`. That gap is why the ADC
+must confirm each sample with `valid` 2 µs later. Samples kept that way lay
+within 0.05 °C of the settled reading through a 5 µs brown-out to 0.8 V
+(design notes). A supply step within the range
+(1.08 to 1.32 V in 100 ns) does not drop `valid`, although the reading then
+moves by up to 4.6 °C and needs up to 3 µs to come back within 0.1 °C.
 
 ## Getting started
 
