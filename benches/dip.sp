@@ -216,15 +216,21 @@ else
     echo "step_valid_drop = $&step_valid_drop"
     echo "step_settle_us = $&step_settle_us"
   else
+    * A valid that falls and never returns hides every later reading, so
+    * the error is printed only if valid stayed high or came back.
+    if t_valid_fall lt 0 or t_valid_back ge 0
+      echo "valid_error_c = $&valid_error_c"
+    else
+      echo "dip: valid fell and never came back; no valid_error_c"
+    end
     if t_valid_fall lt 0 or t_valid_back lt 0 or t_leave lt 0 or t_outside lt 0
-      echo "dip: valid or the reading did not move ($&t_valid_fall $&t_valid_back $&t_leave $&t_outside); no dip figures"
+      echo "dip: valid or the reading did not move ($&t_valid_fall $&t_valid_back $&t_leave $&t_outside); no timing figures"
     else
       let valid_fall_ns = (t_valid_fall - tevent_cs)*1e9
       let read_leave_ns = (t_leave - tevent_cs)*1e9
       let read_back_us = (t_outside - treturn_cs)*1e6
       let valid_back_us = (t_valid_back - treturn_cs)*1e6
       let valid_margin_us = valid_back_us - read_back_us
-      echo "valid_error_c = $&valid_error_c"
       echo "valid_fall_ns = $&valid_fall_ns"
       echo "read_leave_ns = $&read_leave_ns"
       echo "read_back_us = $&read_back_us"

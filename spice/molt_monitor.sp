@@ -39,10 +39,12 @@ xpquiet quiet da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 * supply headroom
 * Near 0.9 V of supply the pair and the core's mirrors lose their headroom
 * together, and the pair then reads no difference at all, so quiet is also
-* pulled low while vdd sits less than 0.19 V (tt) to 0.26 V (ss) above va.
+* pulled low while vdd sits less than about 0.2 V (tt) to 0.25 V (ss) above va
+* at 0 C. The threshold falls with the PMOS Vth as the die warms, and at 105 C
+* the path misses a dip to 0.8 V.
 * The sense device is wide and short to turn on well below its threshold, and
 * its current is bounded by the sink of eight series quarter fingers, about
-* 30 nA. That small current makes this path the slow one, 0.7 to 1 us from
+* 30 nA. That small current makes this path the slow one, 0.6 to 1 us from
 * the first edge of a dip to a low ok.
 xphead head va vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xnhead1 head ibias sh1 vss sg13_lv_nmos w=0.5u l=4u ng=1
