@@ -603,45 +603,88 @@ count stays at zero, so the monitor cannot reach the search. The ``dip``
 bench runs a 5 µs brown-out to 0.8 V with 100 ns edges at 64 µs, after
 calibration (``event=0``), or a 100 ns step to the other end of the supply
 range that is then held (``event=1``). The supply reaches the sensor through
-2 Ω and 20 pF. The figures below come from ``signoff sim signoff/molt.toml
-dip --corner CORNER --at event=0 --schematic`` (schematic).
+2 Ω and 20 pF. The ``supply_sweep`` bench holds code 64 in normal mode and
+lowers the supply from 1.08 to 0.7 V in a DC sweep, which stands for a
+supply that sags slowly.
+
+The brown-out figures below come from ``signoff sim signoff/molt.toml dip
+--corner CORNER --at event=0 --at vdd=1.08 --at temp=0,105 --schematic``
+(schematic). A dash marks a figure that the bench could not give, because
+``valid`` never fell.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typical
-     - slow
+     - typical, 0 °C
+     - slow, 0 °C
+     - fast, 0 °C
+     - typical, 105 °C
+     - slow, 105 °C
+     - fast, 105 °C
    * - Code
      - 64
      - 63
-   * - Monitor drops during calibration (``cal_monitor_drops``)
+     - 64
+     - 64
+     - 63
+     - 64
+   * - Monitor drops during calibration
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - valid falls after the first edge (``valid_fall_ns``)
-     - 669 ns
+     - 714 ns
      - 973 ns
+     - 566 ns
+     - −
+     - −
+     - 5277 ns
    * - Reading leaves 0.1 °C (``read_leave_ns``)
-     - 5.2 ns
+     - 6.7 ns
      - 6.2 ns
+     - 5.5 ns
+     - −
+     - −
+     - 4.6 ns
    * - Reading back within 0.1 °C after the supply returns (``read_back_us``)
-     - 5.26 µs
-     - 14.58 µs
+     - 6.52 µs
+     - 14.57 µs
+     - 2.07 µs
+     - −
+     - −
+     - 5.23 µs
    * - valid back after the supply returns (``valid_back_us``)
      - 18.30 µs
      - 18.30 µs
+     - 18.30 µs
+     - −
+     - −
+     - 18.30 µs
    * - Worst confirmed reading while valid is high (``valid_error_c``)
-     - 0.007 °C
+     - 0.009 °C
      - 0.041 °C
+     - 0.004 °C
+     - 47.75 °C
+     - 32.36 °C
+     - 25.99 °C
    * - Worst reading while valid is high (``valid_error_raw_c``)
-     - 19.15 °C
+     - 16.31 °C
      - 14.05 °C
+     - 23.98 °C
+     - 47.75 °C
+     - 32.36 °C
+     - 61.16 °C
 
 With ``event=1`` at 1.08 and 1.32 V of starting supply (``--at event=1 --at
-vdd=1.08,1.32``, schematic) ``valid`` stayed high through every step, the
-monitor never fell during calibration, and the reading moved by up to 4.61 °C
-at typical and 3.17 °C at slow, back within 0.1 °C 2.3 to 3.0 µs after the
-step, with a shift of −0.11 to +0.18 °C.
+vdd=1.08,1.32``, schematic) ``valid`` stayed high through every step at
+typical, slow and fast, the monitor never fell during calibration, and the
+reading moved by up to 4.61 °C at typical, 3.17 °C at slow and 5.67 °C at
+fast, back within 0.1 °C 2.1 to 3.0 µs after the step, with a shift of
+−0.15 to +0.18 °C.
 
 Against the tree without the monitor, the sensor bench at typical, 27 °C
 ends on the same code 64 with the same residual offset (−0.080 mV), reads
@@ -653,26 +696,28 @@ gates load va and vb. Both are ``signoff sim`` runs on the schematic.
 Readings at the first edge of a dip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Counted as they are taken, readings with ``valid`` high lay up to 19.15 °C
-(typical) and 14.05 °C (slow) from the settled value. The reading leaves its
-band about 6 ns after the supply's first edge, while ``valid`` falls 0.7 to
-1 µs later. The cause is the monitor's supply-headroom path, which alone sees
-a brown-out and whose sense device is bounded by a sink of about 30 nA.
+Counted as they are taken, readings with ``valid`` high lay up to 16.31,
+14.05 and 23.98 °C from the settled value at typical, slow and fast, 0 °C.
+The reading leaves its band about 6 ns after the supply's first edge, while
+``valid`` falls 0.57 to 0.97 µs later. The cause is the monitor's supply-headroom path,
+which alone sees a brown-out and whose sense device is bounded by a sink of
+about 30 nA.
 
 Fix: a sample counts only if ``valid`` is still high 2 µs after it was taken.
 The interface states the rule for the ADC, and the ``dip`` bench applies it
 (``tconfirm``) to ``valid_error_c`` and still prints the raw figure as
-``valid_error_raw_c``. The monitor was left as it is.
+``valid_error_raw_c``.
 
 Error figure met with valid low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``dip`` bench took the worst error over the readings with ``valid``
-high, starting from zero, so a run in which ``valid`` never rose would have
-met the row with 0 °C, and a step taken before ``valid`` rose would have
-counted no drop. Fix: the bench leaves ``valid_error_c`` and
-``step_valid_drop`` out unless ``valid`` is high 10 ns before the event, so
-such a run fails for a missing figure.
+high, starting from zero, so a run in which ``valid`` never rose, or fell and
+never came back, would have met the row, and a step taken before ``valid``
+rose would have counted no drop. Fix: the bench leaves ``valid_error_c`` and
+``step_valid_drop`` out unless ``valid`` is high 10 ns before the event, and
+leaves ``valid_error_c`` out when ``valid`` fell and never returned, so such
+a run fails for a missing figure.
 
 Loop benches without the monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -684,3 +729,63 @@ monitor as ``molt.sp`` does. The monitor costs the loop about 1° of phase
 margin: 82.6° against 83.8° without it at fast, 0 °C, and 83.4° against
 84.3° at typical, 0 °C (``signoff sim signoff/molt.toml loop --corner
 fast,typical --schematic``, schematic).
+
+Monitor blind to hot and slow brown-outs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This failure is not fixed. At 105 °C a brown-out from 1.08 V leaves
+``valid`` high through the whole dip at typical and slow, and at fast it
+falls only on the recovery transient after the supply has returned, so
+readings 26 to 48 °C off are confirmed (table above). A supply that sags slowly is missed at every corner. The
+``supply_sweep`` bench (``signoff sim signoff/molt.toml supply_sweep --corner
+typical,slow,fast --schematic``, schematic) gives these supplies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading leaves 0.1 °C
+     - regulated falls
+     - Worst error while regulated is high
+   * - typical, 0 °C
+     - 1.035 V
+     - 0.945 V
+     - 5.14 °C
+   * - typical, 105 °C
+     - 0.975 V
+     - not above 0.7 V
+     - 72.57 °C
+   * - slow, 0 °C
+     - 1.030 V
+     - 0.990 V
+     - 0.84 °C
+   * - slow, 105 °C
+     - 1.020 V
+     - 0.700 V
+     - 116.0 °C
+   * - fast, 0 °C
+     - 1.040 V
+     - 0.905 V
+     - 21.85 °C
+   * - fast, 105 °C
+     - 0.980 V
+     - not above 0.7 V
+     - 51.70 °C
+
+There are two causes. The headroom path trips when vdd comes within about
+one PMOS threshold of va, and both fall as the die warms, so at 105 °C it
+still sees 0.19 V of headroom at 0.8 V of supply (fast, 105 °C, from a
+transient run of the ``dip`` deck with the monitor's nodes saved). In the
+same run va and vb lay 18 mV apart 100 ns into the dip, and the pair's
+outputs stayed within 0.13 V of vss, because at 0.8 V and 105 °C the
+comparator has neither the headroom nor the current to swing in time. The
+second cause is the sensor's own margin. The reading leaves 0.1 °C only 40
+to 105 mV below the bottom of the supply range, so a monitor that reads the
+supply must trip inside that window, less a margin for supply noise, at
+every corner and temperature. A threshold set by a device's Vth moves by more
+than that over the corners and from 0 to 105 °C.
+
+The fix needs either a supply threshold tied to a bandgap-like level within
+that window, or more headroom in the mirrors and the output branch (see the
+mirror headroom item in ``signoff/pending``), so that the monitor's window
+widens. Both rows stay in ``signoff/pending`` until then.

@@ -82,7 +82,8 @@ mismatch model draws a 10 % area spread for every device, so the
 residual-offset samples read far off in temperature; as the architecture sets
 out, no row binds that term, and the model reports it. `signoff/pending` lists
 what is not met yet: the 80 dB gain target, the centring of the search (case
-R2) and the mirror headroom of finding F9. The datasheet (`doc/datasheet.md`)
+R2), the mirror headroom of finding F9, and `valid` through a brown-out at
+105 °C or a slow sag of the supply (case R6). The datasheet (`doc/datasheet.md`)
 has the plots, the noise estimate, the supply rejection, the mismatch report
 and the area.
 
@@ -182,10 +183,13 @@ a calibration never disturbs the search. A loss of the core current drops
 `ready` and restarts the sequence as before.
 
 Note that a dip moves `ptat_out` within about 6 ns of its first edge, while
-the monitor needs 0.7 to 1 µs to lower `regulated`. That gap is why the ADC
+the monitor needs 0.6 to 1 µs to lower `regulated`. That gap is why the ADC
 must confirm each sample with `valid` 2 µs later. Samples kept that way lay
-within 0.05 °C of the settled reading through a 5 µs brown-out to 0.8 V
-(design notes). A supply step within the range
+within 0.05 °C of the settled reading through a 5 µs brown-out from 1.08 to
+0.8 V at 0 °C, at every corner. At 105 °C, and wherever the supply sags
+slowly below 1.08 V, the monitor does not yet lower `regulated` before the
+reading moves, so `valid` can stay high through errors of several degrees
+(design notes and `signoff/pending`). A supply step within the range
 (1.08 to 1.32 V in 100 ns) does not drop `valid`, although the reading then
 moves by up to 4.6 °C and needs up to 3 µs to come back within 0.1 °C.
 
