@@ -191,7 +191,7 @@ slowly below 1.08 V, the monitor does not yet lower `regulated` before the
 reading moves, so `valid` can stay high through errors of several degrees
 (design notes and `signoff/pending`). A supply step within the range
 (1.08 to 1.32 V in 100 ns) does not drop `valid`, although the reading then
-moves by up to 4.6 °C and needs up to 3 µs to come back within 0.1 °C.
+moves by up to 5.7 °C and needs up to 3 µs to come back within 0.1 °C.
 
 ## Getting started
 
