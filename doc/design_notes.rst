@@ -736,9 +736,10 @@ Monitor blind to hot and slow brown-outs
 This failure is not fixed. At 105 °C a brown-out from 1.08 V leaves
 ``valid`` high through the whole dip at typical and slow, and at fast it
 falls only on the recovery transient after the supply has returned, so
-readings 26 to 48 °C off are confirmed (table above). A supply that sags slowly is missed at every corner. The
-``supply_sweep`` bench (``signoff sim signoff/molt.toml supply_sweep --corner
-typical,slow,fast --schematic``, schematic) gives these supplies:
+readings 26 to 48 °C off are confirmed (table above). A supply that sags
+slowly is missed at every corner. The ``supply_sweep`` bench (``signoff sim
+signoff/molt.toml supply_sweep --corner typical,slow,fast --schematic``,
+schematic) gives these supplies:
 
 .. list-table::
    :header-rows: 1
@@ -777,8 +778,8 @@ one PMOS threshold of va, and both fall as the die warms, so at 105 °C it
 still sees 0.19 V of headroom at 0.8 V of supply (fast, 105 °C, from a
 transient run of the ``dip`` deck with the monitor's nodes saved). In the
 same run va and vb lay 18 mV apart 100 ns into the dip, and the pair's
-outputs stayed within 0.13 V of vss, because at 0.8 V and 105 °C the
-comparator has neither the headroom nor the current to swing in time. The
+outputs stayed within 0.13 V of vss, so the pair did not decide at 0.8 V
+and 105 °C. The
 second cause is the sensor's own margin. The reading leaves 0.1 °C only 40
 to 105 mV below the bottom of the supply range, so a monitor that reads the
 supply must trip inside that window, less a margin for supply noise, at
