@@ -728,7 +728,10 @@ headroom device put their gates on va and vb. Fix: each bench now places the
 monitor as ``molt.sp`` does. The monitor costs the loop about 1° of phase
 margin: 82.6° against 83.8° without it at fast, 0 °C, and 83.4° against
 84.3° at typical, 0 °C (``signoff sim signoff/molt.toml loop --corner
-fast,typical --schematic``, schematic).
+fast,typical --schematic``, schematic). With the monitor in the ``closed``
+and ``noise`` decks the model agrees with the transistors within 0.014 °C at
+typical and puts 344 µV rms of noise on the ADC's capacitor (``signoff sim
+signoff/molt.toml model --corner typical --schematic``, schematic).
 
 Monitor blind to hot and slow brown-outs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
