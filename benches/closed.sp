@@ -37,7 +37,7 @@ xtrimbias vdd 0 pgate ibias tbias ctat molt_trim_bias
 vctat ctat ptat_out 0
 xstart vdd 0 pgate sense molt_startup
 xout vdd 0 pgate vcas ptat_out molt_output
-xmonitor vdd 0 va vb ibias steady molt_monitor
+xmonitor vdd 0 va vb pgate ibias steady molt_monitor
 xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 

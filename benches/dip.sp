@@ -68,7 +68,7 @@ bt6 sar_t6 0 v = v(qt6)*v(vdd)/1.2
 xcadc ptat_out 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4
-.save v(ptat_out) v(valid) v(done) v(qcal) v(regulated) v(ready) v(vdd) v(tk) v(ks) v(trel)
+.save v(ptat_out) v(valid) v(done) v(qcal) v(regulated) v(ready) v(vdd) v(tk) v(ks) v(trel) v(xdut.pgate)
 .save v(qt0) v(qt1) v(qt2) v(qt3) v(qt4) v(qt5) v(qt6)
 
 .control
@@ -92,6 +92,13 @@ meas tran read_post avg reading from=$&t_post_from to=$&t_stop
 let read_shift_c = read_post - read_pre
 echo "read_pre_c = $&read_pre"
 echo "read_shift_c = $&read_shift_c"
+
+* lowest amplifier output before and after the event
+let t_settled = tevent_cs - 5e-6
+meas tran pgate_pre_v min v(xdut.pgate) from=$&t_settled to=$&tevent_cs
+meas tran pgate_low_v min v(xdut.pgate) from=$&tevent_cs to=$&t_stop
+echo "pgate_pre_v = $&pgate_pre_v"
+echo "pgate_low_v = $&pgate_low_v"
 
 * calibration and the first rise of valid
 meas tran t_cal_on when v(qcal)=0.6 rise=1

@@ -25,7 +25,7 @@ xhold vdd 0 va vb phold molt_hold
 xtrimbias vdd 0 pgate ibias tbias ptat_out molt_trim_bias
 xstart vdd 0 pgate sense molt_startup
 xout vdd 0 pgate vcas ptat_out molt_output
-xmonitor vdd 0 va vb ibias steady molt_monitor
+xmonitor vdd 0 va vb pgate ibias steady molt_monitor
 xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 

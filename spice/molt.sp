@@ -10,7 +10,7 @@ xhold vdd vss va vb pgate molt_hold
 xtrimbias vdd vss pgate ibias tbias ptat_out molt_trim_bias
 xstart vdd vss pgate sense molt_startup
 xout vdd vss pgate vcas ptat_out molt_output
-xmonitor vdd vss va vb ibias steady molt_monitor
+xmonitor vdd vss va vb pgate ibias steady molt_monitor
 
 * comparator inverter
 xcomp comp cmp vdd vss sg13g2_inv_1

@@ -1,6 +1,6 @@
 * MOLT regulation monitor
 
-.subckt molt_monitor vdd vss va vb ibias ok
+.subckt molt_monitor vdd vss va vb pgate ibias ok
 
 * tail
 * A quarter finger of the amplifier's bias diode, about 0.25 uA at 27 C
@@ -36,12 +36,22 @@ xnf_h quiet oh vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xnf_l quiet ol vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xpquiet quiet da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 
+* amplifier output near vss
+* In a brown-out the amplifier pulls pgate towards vss to hold the core's
+* current. A 20 um long NMOS stack on pgate against a copy of one pair side
+* pulls quiet low once pgate falls below about 0.38 to 0.42 V, while pgate
+* rests at 0.49 V or more in regulation at 1.08 V. The trip holds over temperature, because
+* the copy grows with the die's temperature as the NMOS threshold falls.
+xprail rail da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
+xnrail1 rail pgate srail vss sg13_lv_nmos w=0.5u l=10u ng=1
+xnrail2 srail pgate vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+xnf_rail quiet rail vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+
 * supply headroom
-* Near 0.9 V of supply the pair and the core's mirrors lose their headroom
-* together, and the pair then reads no difference at all, so quiet is also
-* pulled low while vdd sits less than about 0.2 V (tt) to 0.25 V (ss) above va
-* at 0 C. The threshold falls with the PMOS Vth as the die warms, and at 105 C
-* the path misses a dip to 0.8 V.
+* At 0 C this path trips earlier in a slow sag than the rail path, while vdd
+* sits less than about 0.2 V (tt) to 0.25 V (ss) above va. Its threshold falls
+* with the PMOS Vth as the die warms, so at 105 C only the rail path sees a
+* dip to 0.8 V.
 * The sense device is wide and short to turn on well below its threshold, and
 * its current is bounded by the sink of eight series quarter fingers, about
 * 30 nA. That small current makes this path the slow one, 0.6 to 1 us from
