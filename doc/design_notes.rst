@@ -589,12 +589,15 @@ signal, from which the SAR makes ``valid``. A small NMOS pair on va and vb,
 biased from a quarter finger of the amplifier's bias diode, compares each
 side's current against 7/6 of the other's, so either side pulls a shared node
 low once va and vb lie a few millivolts apart. In a brown-out va and vb fall
-together and the pair reads no difference, so a wide PMOS from vdd with its
-gate on va pulls the same node low when vdd comes too close to va. Two
-inverters square the result, and a kit buffer drives ``regulated``. An
-amplifier output near its lower rail drives the core mirrors out of
-saturation and pulls va and vb apart, and one near vdd cuts the core current
-and drops ``ready``, so in both cases ``valid`` falls.
+together and the pair reads no difference, so two more paths pull the same
+node low. The rail path, a long NMOS with its gate on the amplifier's output
+pgate against a copy of one pair side, trips when pgate falls below about
+0.38 to 0.42 V, which happens only when the amplifier asks the core for more
+current than the supply leaves room for. The headroom path, a wide PMOS
+from vdd with its gate on va, trips when vdd comes too close to va, and at
+0 °C it can see a slow sag earlier than the rail path. Two inverters square
+the result, and a kit buffer drives ``regulated``. An amplifier output near vdd cuts the core
+current and drops ``ready``, so ``valid`` falls then as well.
 
 The SAR drops ``valid`` asynchronously on a low ``regulated``, ``ready`` or
 ``rst_n``, keeps its code, and raises ``valid`` again 16 cycles after
@@ -609,8 +612,7 @@ supply that sags slowly.
 
 The brown-out figures below come from ``signoff sim signoff/molt.toml dip
 --corner CORNER --at event=0 --at vdd=1.08 --at temp=0,105 --schematic``
-(schematic). A dash marks a figure that the bench could not give, because
-``valid`` never fell.
+(schematic), with the rail path in place.
 
 .. list-table::
    :header-rows: 1
@@ -636,62 +638,83 @@ The brown-out figures below come from ``signoff sim signoff/molt.toml dip
      - 0
      - 0
      - 0
+   * - pgate before the dip (``pgate_pre_v``)
+     - 0.544 V
+     - 0.502 V
+     - 0.588 V
+     - 0.532 V
+     - 0.490 V
+     - 0.575 V
+   * - Lowest pgate in the dip (``pgate_low_v``)
+     - 0.254 V
+     - 0.216 V
+     - 0.274 V
+     - 0.204 V
+     - 0.178 V
+     - 0.231 V
    * - valid falls after the first edge (``valid_fall_ns``)
-     - 714 ns
-     - 973 ns
-     - 566 ns
-     - −
-     - −
-     - 5277 ns
+     - 191 ns
+     - 196 ns
+     - 211 ns
+     - 158 ns
+     - 150 ns
+     - 165 ns
    * - Reading leaves 0.1 °C (``read_leave_ns``)
      - 6.7 ns
      - 6.2 ns
      - 5.5 ns
-     - −
-     - −
+     - 5.1 ns
+     - 6.5 ns
      - 4.6 ns
    * - Reading back within 0.1 °C after the supply returns (``read_back_us``)
-     - 6.52 µs
+     - 6.54 µs
      - 14.57 µs
-     - 2.07 µs
-     - −
-     - −
+     - 2.05 µs
+     - 5.94 µs
+     - 14.63 µs
      - 5.23 µs
    * - valid back after the supply returns (``valid_back_us``)
      - 18.30 µs
      - 18.30 µs
      - 18.30 µs
-     - −
-     - −
+     - 18.30 µs
+     - 19.30 µs
      - 18.30 µs
    * - Worst confirmed reading while valid is high (``valid_error_c``)
      - 0.009 °C
      - 0.041 °C
      - 0.004 °C
-     - 47.75 °C
-     - 32.36 °C
-     - 25.99 °C
+     - 0.011 °C
+     - 0.030 °C
+     - 0.007 °C
    * - Worst reading while valid is high (``valid_error_raw_c``)
-     - 16.31 °C
-     - 14.05 °C
-     - 23.98 °C
-     - 47.75 °C
-     - 32.36 °C
-     - 61.16 °C
+     - 17.04 °C
+     - 14.63 °C
+     - 17.41 °C
+     - 24.65 °C
+     - 22.96 °C
+     - 26.34 °C
 
-With ``event=1`` at 1.08 and 1.32 V of starting supply (``--at event=1 --at
-vdd=1.08,1.32``, schematic) ``valid`` stayed high through every step at
-typical, slow and fast, the monitor never fell during calibration, and the
-reading moved by up to 4.61 °C at typical, 3.17 °C at slow and 5.67 °C at
-fast, back within 0.1 °C 2.1 to 3.0 µs after the step, with a shift of
-−0.15 to +0.18 °C.
+With ``event=1`` at 1.08 and 1.32 V of starting supply, 0 and 105 °C
+(``--at event=1 --at vdd=1.08,1.32``, schematic), ``valid`` stayed high
+through every step at typical, slow and fast (``step_valid_drop`` = 0), and
+the monitor never fell during calibration. The step from 1.32 to 1.08 V
+takes pgate no lower than its settled level at 1.08 V: 0.527 V at typical,
+0.486 V at slow and 0.569 V at fast, each at 105 °C, at least 0.07 V above
+the rail path's trip. The reading moved by up to 4.95 °C at typical, 4.16 °C
+at slow and 5.70 °C at fast and was back within 0.1 °C 1.8 to 4.8 µs after
+the step, with a shift of −0.35 to +0.43 °C.
 
 Against the tree without the monitor, the sensor bench at typical, 27 °C
-ends on the same code 64 with the same residual offset (−0.080 mV), reads
-0.003 °C lower (−0.385 against −0.381 °C) and draws 0.87 µA more (48.38
-against 47.51 µA). The start-up bench at slow settles in 27.56 µs against
-26.78 µs at 0 °C and 25.09 against 24.89 µs at 105 °C, because the pair's
-gates load va and vb. Both are ``signoff sim`` runs on the schematic.
+ends on the same code 64 with the same residual offset (−0.080 mV), reads 0.003 °C lower (−0.384 against −0.381 °C) and draws
+1.01 µA more (48.52 against 47.51 µA), of which the rail path takes 0.14 µA.
+At slow, 0 °C the sensor bench ends on code 63 with and without the rail
+path, with −0.054 against −0.055 mV of residual offset, +0.500 against
++0.497 °C of error and 38.67 against 38.53 µA. There ``done`` comes one clock
+earlier (11.5 against 12.5 µs after the release) and ``pgate_drift_mv``
+reads 8.2 against 7.7 mV. The start-up bench at slow settles in 27.29 µs at
+0 °C and 25.38 µs at 105 °C (27.56 and 25.09 µs before the rail path). All
+are ``signoff sim`` runs on the schematic.
 
 Readings at the first edge of a dip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -706,7 +729,9 @@ about 30 nA.
 Fix: a sample counts only if ``valid`` is still high 2 µs after it was taken.
 The interface states the rule for the ADC, and the ``dip`` bench applies it
 (``tconfirm``) to ``valid_error_c`` and still prints the raw figure as
-``valid_error_raw_c``.
+``valid_error_raw_c``. The rail path of a later note lowers ``valid`` 0.15 to
+0.21 µs after the first edge, but the reading still moves within 7 ns, so
+the rule stays.
 
 Error figure met with valid low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -733,16 +758,91 @@ and ``noise`` decks the model agrees with the transistors within 0.014 °C at
 typical and puts 344 µV rms of noise on the ADC's capacitor (``signoff sim
 signoff/molt.toml model --corner typical --schematic``, schematic).
 
-Monitor blind to hot and slow brown-outs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Monitor blind to hot brown-outs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This failure is not fixed. At 105 °C a brown-out from 1.08 V leaves
-``valid`` high through the whole dip at typical and slow, and at fast it
-falls only on the recovery transient after the supply has returned, so
-readings 26 to 48 °C off are confirmed (table above). A supply that sags
-slowly is missed at every corner. The ``supply_sweep`` bench (``signoff sim
-signoff/molt.toml supply_sweep --corner typical,slow,fast --schematic``,
-schematic) gives these supplies:
+Before the rail path, a brown-out from 1.08 V at 105 °C left ``valid`` high
+through the whole dip at typical and slow, and at fast it fell only 5.28 µs
+after the first edge, on the recovery transient after the supply had
+returned. Confirmed readings lay 47.75, 32.36 and 25.99 °C off at typical,
+slow and fast (``dip`` bench, ``--at event=0 --at vdd=1.08 --at
+temp=0,105``, schematic). The headroom path trips when vdd comes within
+about one PMOS threshold of va, and both fall as the die warms, so at 105 °C
+it still saw 0.19 V of headroom at 0.8 V of supply (fast, 105 °C, from a
+transient run of the ``dip`` deck with the monitor's nodes and pgate saved).
+In the same run va and vb lay 18 mV apart 100 ns into the dip, and the
+pair's outputs stayed within 0.13 V of vss, so the pair did not decide at
+0.8 V and 105 °C.
+
+Attempt 1, kept: the rail path. In a brown-out the amplifier pulls pgate
+towards vss to hold the core's current, and pgate falls with the supply
+while the loop still regulates. Two 0.5 µm by 10 µm NMOS in series with
+their gates on pgate sink against a copy of one pair side, and their drain
+drives a third NMOS that pulls quiet low. The length was chosen in DC sweeps
+of the whole circuit at code 64, from 1.32 to 0.7 V (scratch decks,
+schematic). Against the same copy, a single NMOS of 40 µm tripped at 1.08 V
+at slow, 105 °C, and one of 10 µm only at a pgate of 0.30 V at fast,
+105 °C, where pgate still sits at 0.29 V 100 ns into a dip (the transient
+run named above). The same sweeps with the kept stack give these points,
+where ``regulated`` falls first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgate at 1.08 V
+     - vdd where regulated falls
+     - pgate there
+     - Path
+   * - typical, 27 °C
+     - 0.540 V
+     - 0.925 V
+     - 0.378 V
+     - rail
+   * - typical, 105 °C
+     - 0.532 V
+     - 0.950 V
+     - 0.401 V
+     - rail
+   * - slow, 0 °C
+     - 0.502 V
+     - 0.990 V
+     - 0.411 V
+     - headroom
+   * - slow, 105 °C
+     - 0.491 V
+     - 1.000 V
+     - 0.410 V
+     - rail
+   * - fast, 0 °C
+     - 0.588 V
+     - 0.905 V
+     - 0.396 V
+     - headroom
+   * - fast, 105 °C
+     - 0.575 V
+     - 0.930 V
+     - 0.422 V
+     - rail
+
+The trip moves by only 44 mV of pgate over the corners and temperatures,
+because the copy of the pair's current grows with the die's temperature
+while the NMOS threshold falls. At slow, 105 °C it lies 81 mV below
+pgate's settled level at 1.08 V. The path puts 10 µm² of gate on pgate and
+adds 0.14 µA to the supply current. The lower phase margin at fast, 0 °C
+stays at 82.6° (``signoff sim signoff/molt.toml loop --corner fast
+--schematic``, schematic). With it, every corner at 0 and 105 °C
+meets the ``valid_reading_error`` row (table of the monitor note), no step drops
+``valid``, and no calibration drops ``regulated``. The headroom path stays,
+because at slow and fast, 0 °C it lowers ``regulated`` first in a slow sag
+(table above). No second attempt was needed.
+
+Slow supply sag
+~~~~~~~~~~~~~~~
+
+This failure is not fixed. The ``supply_sweep`` bench lowers the supply
+slowly from 1.08 V at code 64 (``signoff sim signoff/molt.toml supply_sweep
+--corner CORNER --schematic``, schematic, with the rail path):
 
 .. list-table::
    :header-rows: 1
@@ -757,39 +857,40 @@ schematic) gives these supplies:
      - 5.14 °C
    * - typical, 105 °C
      - 0.975 V
-     - not above 0.7 V
-     - 72.57 °C
+     - 0.950 V
+     - 0.36 °C
    * - slow, 0 °C
      - 1.030 V
      - 0.990 V
      - 0.84 °C
    * - slow, 105 °C
      - 1.020 V
-     - 0.700 V
-     - 116.0 °C
+     - 1.000 V
+     - 0.10 °C
    * - fast, 0 °C
      - 1.040 V
      - 0.905 V
      - 21.85 °C
    * - fast, 105 °C
      - 0.980 V
-     - not above 0.7 V
-     - 51.70 °C
+     - 0.930 V
+     - 0.71 °C
 
-There are two causes. The headroom path trips when vdd comes within about
-one PMOS threshold of va, and both fall as the die warms, so at 105 °C it
-still sees 0.19 V of headroom at 0.8 V of supply (fast, 105 °C, from a
-transient run of the ``dip`` deck with the monitor's nodes saved). In the
-same run va and vb lay 18 mV apart 100 ns into the dip, and the pair's
-outputs stayed within 0.13 V of vss, so the pair did not decide at 0.8 V
-and 105 °C. The
-second cause is the sensor's own margin. The reading leaves 0.1 °C only 40
+At 105 °C the rail path now lowers ``regulated`` where no path did before
+(72.57, 116.0 and 51.70 °C at typical, slow and fast), and typical and
+slow meet the 0.5 °C of the ``regulated_reading_error`` row there. At 0 °C
+every figure is unchanged, because the headroom path still falls first.
+
+The cause is the sensor's own margin. The reading leaves 0.1 °C only 40
 to 105 mV below the bottom of the supply range, so a monitor that reads the
 supply must trip inside that window, less a margin for supply noise, at
-every corner and temperature. A threshold set by a device's Vth moves by more
-than that over the corners and from 0 to 105 °C.
+every corner and temperature. The rail path is such a supply monitor in
+effect, and its trip lies 0.08 to 0.16 V below 1.08 V, because pgate sits
+only 0.08 V above the trip at slow, 105 °C and the trip must stay clear of
+the steps. A threshold set by a device's Vth moves by more than that window
+over the corners and from 0 to 105 °C.
 
 The fix needs either a supply threshold tied to a bandgap-like level within
 that window, or more headroom in the mirrors and the output branch (see the
 mirror headroom item in ``signoff/pending``), so that the monitor's window
-widens. Both rows stay in ``signoff/pending`` until then.
+widens. The row stays in ``signoff/pending`` until then.

@@ -38,13 +38,18 @@ xpquiet quiet da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 
 * amplifier output near vss
 * In a brown-out the amplifier pulls pgate towards vss to hold the core's
-* current. A 20 um long NMOS stack on pgate against a copy of one pair side
-* pulls quiet low once pgate falls below about 0.38 to 0.42 V, while pgate
-* rests at 0.49 V or more in regulation at 1.08 V. The trip holds over temperature, because
-* the copy grows with the die's temperature as the NMOS threshold falls.
+* current. The stack on pgate sinks against a copy of one pair side and lets
+* rail rise once pgate falls below about 0.38 to 0.42 V, while pgate rests at
+* 0.49 V or more in regulation at 1.08 V. The trip holds over temperature,
+* because the copy grows with the die's temperature as the NMOS threshold
+* falls.
+* Two 10 um fingers in series make the 20 um length that sets the trip. At
+* 40 um it tripped at 1.08 V at ss, 105 C, and at 10 um it came within 10 mV
+* of pgate's level in a dip at ff, 105 C.
 xprail rail da vdd vdd sg13_lv_pmos w=8u l=4u ng=8
 xnrail1 rail pgate srail vss sg13_lv_nmos w=0.5u l=10u ng=1
 xnrail2 srail pgate vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+* the pull-down matches the pair's two
 xnf_rail quiet rail vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 
 * supply headroom

@@ -82,8 +82,8 @@ mismatch model draws a 10 % area spread for every device, so the
 residual-offset samples read far off in temperature; as the architecture sets
 out, no row binds that term, and the model reports it. `signoff/pending` lists
 what is not met yet: the 80 dB gain target, the centring of the search (case
-R2), the mirror headroom of finding F9, and `valid` through a brown-out at
-105 °C or a slow sag of the supply (case R6). The datasheet (`doc/datasheet.md`)
+R2), the mirror headroom of finding F9, and `valid` through a slow sag of the
+supply (case R6). The datasheet (`doc/datasheet.md`)
 has the plots, the noise estimate, the supply rejection, the mismatch report
 and the area.
 
@@ -155,7 +155,7 @@ outputs drive the macro's `sar_*` pins, and the macro's `comp`, `ready` and
 | ptat_out | molt | analog out | PTAT voltage, read as T = V(ptat_out)/S − 273.15 °C with S = 1.574353 mV/K. The ADC must track it for at least 2.5 µs on its 2 pF |
 | ready | molt | out | High once the core carries about a fifth of its current |
 | comp | molt | out | Comparator decision, high while the code must still rise |
-| regulated | molt | out | Regulation monitor, low while va and vb lie more than a few millivolts apart or vdd leaves too little headroom above va |
+| regulated | molt | out | Regulation monitor, low while va and vb lie more than a few millivolts apart, while the amplifier's output pgate sits below about 0.4 V, or while vdd leaves too little headroom above va |
 | sar_cal, sar_eq, sar_t0 to sar_t6 | molt | in | From the SAR's `cal`, `eq` and `trim[6:0]` |
 | clk | molt_sar | in | 1 MHz calibration clock |
 | rst_n | molt_sar | in | Asynchronous reset, low during power-up |
@@ -183,15 +183,16 @@ a calibration never disturbs the search. A loss of the core current drops
 `ready` and restarts the sequence as before.
 
 Note that a dip moves `ptat_out` within about 6 ns of its first edge, while
-the monitor needs 0.6 to 1 µs to lower `regulated`. That gap is why the ADC
+the monitor needs 0.15 to 0.21 µs to lower `regulated`. That gap is why the ADC
 must confirm each sample with `valid` 2 µs later. Samples kept that way lay
 within 0.05 °C of the settled reading through a 5 µs brown-out from 1.08 to
-0.8 V at 0 °C, at every corner. At 105 °C, and wherever the supply sags
-slowly below 1.08 V, the monitor does not yet lower `regulated` before the
-reading moves, so `valid` can stay high through errors of several degrees
-(design notes and `signoff/pending`). A supply step within the range
-(1.08 to 1.32 V in 100 ns) does not drop `valid`, although the reading then
-moves by up to 5.7 °C and needs up to 3 µs to come back within 0.1 °C.
+0.8 V at 0 and 105 °C, at every corner. A supply that sags slowly below
+1.08 V is seen only once it reaches 0.9 to 1.0 V, while the reading can move
+by more than 0.1 °C from 0.98 to 1.04 V down, so `valid` can stay high through
+errors of several degrees at 0 °C (design notes and `signoff/pending`). A
+supply step within the range (1.08 to 1.32 V in 100 ns) does not drop
+`valid`, although the reading then moves by up to 5.7 °C and needs up to
+4.8 µs to come back within 0.1 °C.
 
 ## Getting started
 
