@@ -64,10 +64,17 @@ vtb4 tb4 0 {vdd}
 vtb5 tb5 0 {vdd}
 vtb6 tb6 0 0
 
-xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
+* pgate clamp
+* Open (1 TOhm) except in the closed-loop balance, where it holds pgate at its
+* level with the output stage off and carries the output stage's current.
+vpgref pgref 0 0.6
+vclamp pgclamp pgref 0
+rclamp pgate pgclamp 1e12
+* cmp pull-down, as in the calibration switches, for the same operating points
+rcmp cmp 0 1e12
+xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp comp molt_amp
 
 * decision chain
-xinv comp cmp vdd 0 sg13g2_inv_1
 xload sample comp vdd 0 sg13g2_buf_1
 
 * first guess for the trim bias's diode
@@ -106,6 +113,7 @@ while step lt 10
   let step = step + 1
 end
 let threshold = ($low + $high)/2
+set threshold_trial = "$&threshold"
 let threshold_uv = threshold*1e6
 echo "threshold_uv = $&threshold_uv"
 
@@ -221,29 +229,144 @@ echo "dac_step_high_mv = $&step_high"
 echo "dac_mean_step_mv = $&span"
 echo "balance_64_uv = $&balance_64"
 
-* find the comparator threshold at code 64
-* The static threshold is interpolated from 5 uV steps. A finer sweep stalls in the
-* operating point at the comparator's trip at ss and 0 C.
+* centre of the decision window
+* The search ends on the last code whose trial still reads rise, taken here from
+* the threshold at code 64 and the step. At that code the trial threshold is
+* bisected again and the closed-loop balance is swept, and the window, one step
+* wide, is centred when the threshold lies half a step above the balance.
+let step_v = $balance63 - $balance64
+set step_v = "$&step_v"
+let code_end = floor(64 + $threshold_trial/$step_v)
+set code_end = "$&code_end"
+echo "code_end = $code_end"
+let level = (floor($code_end/1) - 2*floor($code_end/2))*$vh
+set on0 = "$&level"
+let level = $vh - level
+set off0 = "$&level"
+let level = (floor($code_end/2) - 2*floor($code_end/4))*$vh
+set on1 = "$&level"
+let level = $vh - level
+set off1 = "$&level"
+let level = (floor($code_end/4) - 2*floor($code_end/8))*$vh
+set on2 = "$&level"
+let level = $vh - level
+set off2 = "$&level"
+let level = (floor($code_end/8) - 2*floor($code_end/16))*$vh
+set on3 = "$&level"
+let level = $vh - level
+set off3 = "$&level"
+let level = (floor($code_end/16) - 2*floor($code_end/32))*$vh
+set on4 = "$&level"
+let level = $vh - level
+set off4 = "$&level"
+let level = (floor($code_end/32) - 2*floor($code_end/64))*$vh
+set on5 = "$&level"
+let level = $vh - level
+set off5 = "$&level"
+let level = (floor($code_end/64) - 2*floor($code_end/128))*$vh
+set on6 = "$&level"
+let level = $vh - level
+set off6 = "$&level"
+
+* bisect the trial level at that code
+* At code 64 the first threshold is reused, to save ten transients.
+if code_end = 64
+  set threshold_end = "$threshold_trial"
+else
+  let bound = $threshold_trial - ($code_end - 64)*$step_v - 0.3e-3
+  set low = "$&bound"
+  let bound = bound + 0.6e-3
+  set high = "$&bound"
+  repeat 10
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam trial1 = $middle
+    alterparam trial2 = $middle
+    reset
+    alter @vt0[dc] = $on0
+    alter @vtb0[dc] = $off0
+    alter @vt1[dc] = $on1
+    alter @vtb1[dc] = $off1
+    alter @vt2[dc] = $on2
+    alter @vtb2[dc] = $off2
+    alter @vt3[dc] = $on3
+    alter @vtb3[dc] = $off3
+    alter @vt4[dc] = $on4
+    alter @vtb4[dc] = $off4
+    alter @vt5[dc] = $on5
+    alter @vtb5[dc] = $off5
+    alter @vt6[dc] = $on6
+    alter @vtb6[dc] = $off6
+    tran 2n 3u 0 5n
+    meas tran comp_end find v(comp) at=2.999u
+    if comp_end gt $half
+      set low = $middle
+    else
+      set high = $middle
+    end
+  end
+  let threshold_end = ($low + $high)/2
+  set threshold_end = "$&threshold_end"
+end
+let threshold_end_uv = 1e6*$threshold_end
+echo "threshold_end_uv = $&threshold_end_uv"
+
+* closed-loop balance at that code
+* pgate is found with the output stage off and then clamped there, so the
+* clamp carries the output stage's net current, and the input is swept through
+* the point where it is zero.
 reset
 option reltol=1e-4 rshunt=1e12
 alter @vclkoff[dc] = $clk_low
-alter @vt0[dc] = 0
-alter @vtb0[dc] = $vh
-alter @vt1[dc] = 0
-alter @vtb1[dc] = $vh
-alter @vt2[dc] = 0
-alter @vtb2[dc] = $vh
-alter @vt3[dc] = 0
-alter @vtb3[dc] = $vh
-alter @vt4[dc] = 0
-alter @vtb4[dc] = $vh
-alter @vt5[dc] = 0
-alter @vtb5[dc] = $vh
-alter @vt6[dc] = $vh
-alter @vtb6[dc] = 0
-dc vdiff -300u 300u 5u
-meas dc threshold when v(comp)=$half fall=1
-let threshold_64 = 1e6*threshold
-echo "threshold_64_uv = $&threshold_64"
+alter @vt0[dc] = $on0
+alter @vtb0[dc] = $off0
+alter @vt1[dc] = $on1
+alter @vtb1[dc] = $off1
+alter @vt2[dc] = $on2
+alter @vtb2[dc] = $off2
+alter @vt3[dc] = $on3
+alter @vtb3[dc] = $off3
+alter @vt4[dc] = $on4
+alter @vtb4[dc] = $off4
+alter @vt5[dc] = $on5
+alter @vtb5[dc] = $off5
+alter @vt6[dc] = $on6
+alter @vtb6[dc] = $off6
+op
+let level = v(pgate)
+set pgate_level = "$&level"
+echo "pgate_level = $pgate_level"
+let bound = $threshold_end + 0.3e-3
+set start = "$&bound"
+let bound = $threshold_end - 0.4e-3
+set stop = "$&bound"
+reset
+option reltol=1e-4 rshunt=1e12
+alter @vclkoff[dc] = $clk_low
+alter @vcal[dc] = 0
+alter @vcalb[dc] = $vh
+alter @vpgref[dc] = $pgate_level
+alter rclamp resistance = 1
+alter rcmp resistance = 1e4
+alter @vt0[dc] = $on0
+alter @vtb0[dc] = $off0
+alter @vt1[dc] = $on1
+alter @vtb1[dc] = $off1
+alter @vt2[dc] = $on2
+alter @vtb2[dc] = $off2
+alter @vt3[dc] = $on3
+alter @vtb3[dc] = $off3
+alter @vt4[dc] = $on4
+alter @vtb4[dc] = $off4
+alter @vt5[dc] = $on5
+alter @vtb5[dc] = $off5
+alter @vt6[dc] = $on6
+alter @vtb6[dc] = $off6
+dc vdiff $start $stop -5u
+meas dc balance_closed when i(vclamp)=0 cross=1
+let balance_closed_uv = 1e6*balance_closed
+echo "balance_closed_uv = $&balance_closed_uv"
+let window_centre_mv = 1e3*(balance_closed - $threshold_end + $step_v/2)
+echo "window_centre_mv = $&window_centre_mv"
 .endc
 .end

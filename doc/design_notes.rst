@@ -431,8 +431,8 @@ only the 0.01 mV of kickback on y.
 While eq shorts y to cmp, cmp rests at y, 70 to 100 mV above pgate, so xm8
 cannot see xm6's drain voltage. Centring the window within ±0.02 mV at every
 corner needs a level shift in the equalize loop and a reset of cmp to the
-inverter's own trip, which moves the inverter into the drawn amplifier. This
-is open. Note also that the nominal residual lands wherever the code levels
+inverter's own trip, which moves the inverter into the drawn amplifier. The
+next note covers that change. Note also that the nominal residual lands wherever the code levels
 fall, up to half a step from zero even with a centred window: at slow, 0 °C
 codes 62, 63 and 64 give +0.068, −0.042 and −0.152 mV.
 
@@ -452,6 +452,93 @@ fast at 0 and 105 °C:
    slow, 105 °C moved to code 62 (+0.011 mV).
 
 The second was kept for the hold loop and the comparator's memory.
+
+Decision window moved onto the closed-loop balance
+--------------------------------------------------
+
+The ``comparator`` bench prints ``window_centre_mv``, the centre of the
+search's decision window less the closed-loop balance, taken at the code where
+the search ends, and the ``window_centre`` row binds it to ±0.02 mV. With the
+amplifier of the previous note it read −0.095 and −0.055 mV at slow and
++0.157 and +0.215 mV at fast, 0 and 105 °C (``signoff sim signoff/molt.toml
+comparator --corner slow,fast``, extracted amplifier). On the schematic fast
+read only +0.006 and +0.029 mV.
+
+Two causes added up. While eq shorted y to cmp, xm8's drain sat 0.19 to
+0.35 V above pgate behind its cascode, so the stage's diode level lay 1.0 to
+2.4 mV below the closed loop's y. And cmp rested 0.11 V (slow, 0 °C) to 0.38 V
+(fast, 105 °C) above the kit inverter's trip, so a trial that had to read rise
+first carried cmp that far down. The wiring from cmp back onto y held that
+swing back most where it was longest, which is the +0.15 to +0.19 mV that the
+drawn amplifier added at fast.
+
+The amplifier now contains three changes.
+
+* Level shift. eq shorts y to ``shift``, which a copy of the pbias branch
+  (0.5 µA at 27 °C, PTAT) holds 0.11 to 0.16 V above cmp through one 480 µm
+  rppd segment. A copy of xmpbiasn draws the same current back out of cmp.
+  The cascode xmc8 is gone, because with cmp near pgate it has no headroom at
+  ss, so xm8's drain is cmp and sees about the output stage's drain voltage
+  during equalize. The diode level then lies within 0.1 mV of the closed
+  loop's y at slow and 0.02 mV at fast (operating points, schematic).
+* Own inverter. The kit sg13g2_inv_1 gave way to an inverter inside
+  molt_amp (port ``comp``), which sees cmp through a 6 µm by 6 µm MIM
+  capacitor and is shorted to its own trip by an NMOS while eq is high. Every
+  trial therefore starts at the trip. An NMOS holds the inverter's input low
+  while cal is low. No static threshold exists any longer, so the bench's DC
+  threshold sweep was dropped.
+* Switch charge. The eq switch is 0.5 µm by 0.5 µm with a 0.25 µm dummy on
+  each side, and the reset switch has a half-size dummy on eqb. In the layout
+  xmin stands between xreset and its dummy, so the cin track lies between the
+  eq and eqb tracks (4.07 and 4.14 fF).
+
+Three attempts were recorded. Each figure is ``window_centre_mv`` at 0 and
+105 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slow
+     - Typical
+     - Fast
+     - Source
+   * - 1: level shift, no cascode, coupled inverter
+     - −0.044 / −0.060 mV
+     - not run
+     - −0.114 / −0.151 mV
+     - schematic
+   * - 2: attempt 1 with half-size dummies on the 1 µm eq switch and on the
+       reset switch
+     - −0.002 / −0.002 mV
+     - +0.001 / −0.000 mV
+     - −0.015 / −0.030 mV
+     - schematic
+   * - 3: attempt 2 with the eq switch halved to 0.5 µm
+     - −0.003 / −0.002 mV
+     - +0.001 / −0.001 mV
+     - +0.001 / −0.007 mV
+     - schematic
+   * - 3, first drawing
+     - −0.065 / −0.075 mV
+     - −0.072 / −0.083 mV
+     - −0.070 / −0.091 mV
+     - extracted
+   * - 3, cin between eq and eqb
+     - +0.021 / +0.024 mV
+     - +0.026 / +0.026 mV
+     - +0.035 / +0.029 mV
+     - extracted
+
+In attempt 1 the eq switch's charge lifted y by 2.6 mV at release at slow,
+0 °C. In the first drawing of attempt 3 the eq track alone ran beside cin
+(4.08 fF) and dropped it by 17 mV as eq fell at fast, 105 °C. The drawn
+attempt 3 is kept, because its worst centre is +0.035 mV against +0.215 mV
+before, and the ``window_centre`` row stays open. What is left is charge that
+the eq and eqb edges leave on y and cin at release through the wiring, about
++0.02 to +0.035 mV at every corner. A cure needs the couplings onto y and cin
+balanced in the layout to a fraction of a femtofarad, or a decision that does
+not depend on them.
 
 Crossings of process and passives
 ---------------------------------
