@@ -30,13 +30,14 @@ vtb6 tb6 0 {vdd - vdd*(floor(code/64) - 2*floor(code/128))}
 
 * loop, wired as in molt.sp
 xcore vdd 0 pgate va vb ibias vcas molt_core
-xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp comp molt_amp
+xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
 xswitch vdd 0 va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd 0 va vb pgate molt_hold
 xtrimbias vdd 0 pgate ibias tbias ctat molt_trim_bias
 vctat ctat ptat_out 0
 xstart vdd 0 pgate sense molt_startup
 xout vdd 0 pgate vcas ptat_out molt_output
+xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 
 * R1 and R_out, each on its own from an ideal current

@@ -72,9 +72,10 @@ vclamp pgclamp pgref 0
 rclamp pgate pgclamp 1e12
 * cmp pull-down, as in the calibration switches, for the same operating points
 rcmp cmp 0 1e12
-xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp comp molt_amp
+xamp vdd 0 inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
 
 * decision chain
+xinv comp cmp vdd 0 sg13g2_inv_1
 xload sample comp vdd 0 sg13g2_buf_1
 
 * first guess for the trim bias's diode
@@ -228,6 +229,31 @@ echo "dac_step_low_mv = $&step_low"
 echo "dac_step_high_mv = $&step_high"
 echo "dac_mean_step_mv = $&span"
 echo "balance_64_uv = $&balance_64"
+
+* find the comparator threshold at code 64
+* The static threshold is interpolated from 5 uV steps. A finer sweep stalls in the
+* operating point at the comparator's trip at ss and 0 C.
+reset
+option reltol=1e-4 rshunt=1e12
+alter @vclkoff[dc] = $clk_low
+alter @vt0[dc] = 0
+alter @vtb0[dc] = $vh
+alter @vt1[dc] = 0
+alter @vtb1[dc] = $vh
+alter @vt2[dc] = 0
+alter @vtb2[dc] = $vh
+alter @vt3[dc] = 0
+alter @vtb3[dc] = $vh
+alter @vt4[dc] = 0
+alter @vtb4[dc] = $vh
+alter @vt5[dc] = 0
+alter @vtb5[dc] = $vh
+alter @vt6[dc] = $vh
+alter @vtb6[dc] = 0
+dc vdiff -300u 300u 5u
+meas dc threshold when v(comp)=$half fall=1
+let threshold_64 = 1e6*threshold
+echo "threshold_64_uv = $&threshold_64"
 
 * centre of the decision window
 * The search ends on the last code whose trial still reads rise, taken here from

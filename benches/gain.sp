@@ -61,7 +61,7 @@ vlo lo 0 0
 * node diverges from a cold start at ff and 105 C.
 .nodeset v(vbe)=0.65 v(servo)=0 v(pgate)={vdd-0.45} v(target)={vdd-0.45}
 
-xamp vdda 0 inp inn pgate ibias tbias cal calb eq eqb lo lo lo lo lo lo hi hi hi hi hi hi hi lo cmp comp molt_amp
+xamp vdda 0 inp inn pgate ibias tbias cal calb eq eqb lo lo lo lo lo lo hi hi hi hi hi hi hi lo cmp molt_amp
 
 .control
 option reltol=1e-6

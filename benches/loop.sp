@@ -19,12 +19,13 @@ bt tk 0 v=temper
 
 * loop, wired as in molt.sp with a probe at each driver of pgate
 xcore vdd 0 pgate va vb ibias vcas molt_core
-xamp vdd 0 inp inn pamp ibias tbias cal calb eq eqb t0 t0 t0 t0 t0 t0 t6 tb0 tb0 tb0 tb0 tb0 tb0 tb6 cmp comp molt_amp
+xamp vdd 0 inp inn pamp ibias tbias cal calb eq eqb t0 t0 t0 t0 t0 t0 t6 tb0 tb0 tb0 tb0 tb0 tb0 tb6 cmp molt_amp
 xswitch vdd 0 va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd 0 va vb phold molt_hold
 xtrimbias vdd 0 pgate ibias tbias ptat_out molt_trim_bias
 xstart vdd 0 pgate sense molt_startup
 xout vdd 0 pgate vcas ptat_out molt_output
+xcomp comp cmp vdd 0 sg13g2_inv_1
 xcpgate pgate 0 cparasitic c=30f
 
 * sink bias held at AC

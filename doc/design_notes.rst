@@ -458,38 +458,54 @@ Decision window moved onto the closed-loop balance
 
 The ``comparator`` bench prints ``window_centre_mv``, the centre of the
 search's decision window less the closed-loop balance, taken at the code where
-the search ends, and the ``window_centre`` row binds it to ±0.02 mV. With the
-amplifier of the previous note it read −0.095 and −0.055 mV at slow and
-+0.157 and +0.215 mV at fast, 0 and 105 °C (``signoff sim signoff/molt.toml
-comparator --corner slow,fast``, extracted amplifier). On the schematic fast
-read only +0.006 and +0.029 mV.
+the search ends, and the ``window_centre`` row binds it to ±0.02 mV. The
+amplifier of the previous note reads the following (``signoff sim
+signoff/molt.toml comparator --corner typical,slow,fast --at temp=0,105``,
+extracted amplifier).
 
-Two causes added up. While eq shorted y to cmp, xm8's drain sat 0.19 to
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 °C
+     - 105 °C
+   * - typical
+     - +0.009 mV
+     - +0.114 mV
+   * - slow
+     - −0.095 mV
+     - −0.055 mV
+   * - fast
+     - +0.157 mV
+     - +0.215 mV
+
+On the schematic fast read only +0.006 and +0.029 mV.
+
+Two causes added up. While eq shorted y to cmp, xm8's drain sat 0.15 to
 0.35 V above pgate behind its cascode, so the stage's diode level lay 1.0 to
 2.4 mV below the closed loop's y. And cmp rested 0.11 V (slow, 0 °C) to 0.38 V
 (fast, 105 °C) above the kit inverter's trip, so a trial that had to read rise
-first carried cmp that far down. The wiring from cmp back onto y held that
-swing back most where it was longest, which is the +0.15 to +0.19 mV that the
-drawn amplifier added at fast.
+first carried cmp that far down. The drawn amplifier moves the threshold, not
+the balance, by +0.15 to +0.19 mV at fast, where that swing is longest.
 
-The amplifier now contains three changes.
+Three changes to the amplifier were tried together.
 
-* Level shift. eq shorts y to ``shift``, which a copy of the pbias branch
-  (0.5 µA at 27 °C, PTAT) holds 0.11 to 0.16 V above cmp through one 480 µm
-  rppd segment. A copy of xmpbiasn draws the same current back out of cmp.
-  The cascode xmc8 is gone, because with cmp near pgate it has no headroom at
-  ss, so xm8's drain is cmp and sees about the output stage's drain voltage
-  during equalize. The diode level then lies within 0.1 mV of the closed
-  loop's y at slow and 0.02 mV at fast (operating points, schematic).
+* Level shift. eq shorted y to ``shift``, which a copy of the pbias branch
+  (0.5 µA at 27 °C, PTAT) held 0.11 to 0.16 V above cmp through one 480 µm
+  rppd segment. A copy of xmpbiasn drew the same current back out of cmp.
+  The cascode xmc8 was removed, because with cmp near pgate it has no
+  headroom at ss, so xm8's drain was cmp and saw about the output stage's
+  drain voltage during equalize. The diode level then lay within 0.1 mV of
+  the closed loop's y at slow and fast (operating points, schematic).
 * Own inverter. The kit sg13g2_inv_1 gave way to an inverter inside
-  molt_amp (port ``comp``), which sees cmp through a 6 µm by 6 µm MIM
-  capacitor and is shorted to its own trip by an NMOS while eq is high. Every
-  trial therefore starts at the trip. An NMOS holds the inverter's input low
-  while cal is low. No static threshold exists any longer, so the bench's DC
-  threshold sweep was dropped.
-* Switch charge. The eq switch is 0.5 µm by 0.5 µm with a 0.25 µm dummy on
-  each side, and the reset switch has a half-size dummy on eqb. In the layout
-  xmin stands between xreset and its dummy, so the cin track lies between the
+  molt_amp (port ``comp``), which saw cmp through a 6 µm by 6 µm MIM
+  capacitor and was shorted to its own trip by an NMOS while eq was high, so
+  every trial started at the trip. An NMOS held the inverter's input low
+  while cal was low. Such an inverter has no static threshold, so the bench's
+  DC threshold sweep had to be dropped for it.
+* Switch charge. The eq switch was 0.5 µm by 0.5 µm with a 0.25 µm dummy on
+  each side, and the reset switch had a half-size dummy on eqb. In the layout
+  xmin stood between xreset and its dummy, so the cin track lay between the
   eq and eqb tracks (4.07 and 4.14 fF).
 
 Three attempts were recorded. Each figure is ``window_centre_mv`` at 0 and
@@ -532,13 +548,26 @@ Three attempts were recorded. Each figure is ``window_centre_mv`` at 0 and
 
 In attempt 1 the eq switch's charge lifted y by 2.6 mV at release at slow,
 0 °C. In the first drawing of attempt 3 the eq track alone ran beside cin
-(4.08 fF) and dropped it by 17 mV as eq fell at fast, 105 °C. The drawn
-attempt 3 is kept, because its worst centre is +0.035 mV against +0.215 mV
-before, and the ``window_centre`` row stays open. What is left is charge that
-the eq and eqb edges leave on y and cin at release through the wiring, about
-+0.02 to +0.035 mV at every corner. A cure needs the couplings onto y and cin
-balanced in the layout to a fraction of a femtofarad, or a decision that does
-not depend on them.
+(4.08 fF) and dropped it by 17 mV as eq fell at fast, 105 °C. What is left in
+the drawn attempt 3 is charge that the eq and eqb edges leave on y and cin at
+release through the wiring, +0.021 to +0.035 mV at every corner. A cure needs
+those couplings balanced in the layout to a fraction of a femtofarad, or a
+decision that does not depend on them.
+
+The amplifier was returned to the design of the previous note, because the
+drawn attempt 3 misses the row as well and does not hold every other row.
+
+* The ``loop`` bench's operating point failed at slow, 0 °C (timestep too
+  small), so the ``phase_margin`` row could not be judged there.
+* The long-channel inverter and the uncascoded comparator stage leave comp
+  at 0.35 and 0.86 V at 1.2 V for a trial 50 µV beyond the threshold, inside
+  the 0.4 to 0.8 V band that the sensor bench's SAR input reads as unknown.
+  At typical, 105 °C the search then ended on code 64 with −0.083 mV, where
+  the comparator bench puts the end on code 63 (``sensor`` bench, typical,
+  extracted amplifier).
+
+The attempt stays in the project's history, and the ``window_centre`` row
+stays open.
 
 Crossings of process and passives
 ---------------------------------

@@ -33,18 +33,10 @@ array set size {
     xmcasp   {pmos 1.2  3    1}
     xmcasn   {nmos 0.5  10   1}
     xmcasl   {nmos 2    1    1}
-    xeqp     {pmos 0.5  0.5  1}
-    xeqdy    {pmos 0.25 0.5  1}
-    xeqds    {pmos 0.25 0.5  1}
-    xmshp    {pmos 2.4  3    1}
-    xmshn    {nmos 1    4    1}
+    xeqp     {pmos 1    0.5  1}
     xmen8    {pmos 2    0.13 1}
     xm8      {pmos 16   0.5  2}
-    xmip     {pmos 1    0.5  1}
-    xmin     {nmos 0.5  0.5  1}
-    xreset   {nmos 0.5  0.13 1}
-    xresetd  {nmos 0.25 0.13 1}
-    xcpd     {nmos 0.3  0.13 1}
+    xmc8     {pmos 2    0.5  1}
     xmc9     {nmos 2    1    1}
     xm9      {nmos 4    1    2}
     xmen9    {nmos 2    0.13 1}
@@ -53,16 +45,13 @@ array set size {
     xsw      {pmos 0.3  0.13 1}
 }
 
-# Resistors and capacitors
+# Filter resistor and capacitors
 # The six 480 um segments of xrf1 to xrf6 are drawn as bars of rf_bar um in
-# series, and LVS merges them back into one chain from rep to sink. The level
-# shift xrshift is one more 480 um chain of the same bars.
+# series, and LVS merges them back into one chain from rep to sink.
 set rf_width 0.5
 set rf_length [expr {6 * 480.0}]
-set shift_length 480.0
 set rf_bar 60.0
 set cap_side 51.6
-set coupling_side 6.0
 
 # Layout pitches
 set pitch 0.5
@@ -171,9 +160,6 @@ row nmos {
 
 # sink with its replica, cascodes and switches
 # xmrn sits between the two halves of xm7, and xmrc between the halves of xmc7.
-# xmin stands between xreset and its dummy, so the cin track lies between the eq
-# and eqb tracks and their edges at release cancel on it. With eq alone beside
-# it, cin dropped by 17 mV as eq fell at ff and 105 C.
 row nmos {
     {xccyn    1 {ccy y} calb}
     {xpkyn    1 {ccy park} cal}
@@ -195,11 +181,6 @@ row nmos {
     {xmc9     1 {cmp d9} cas}
     {xm9      2 {d9 s9 d9} sink}
     {xmen9    1 {s9 vss} cal}
-    {xmshn    1 {cmp vss} ibias}
-    {xreset   1 {cin comp} eq}
-    {xmin     1 {comp vss} cin}
-    {xresetd  1 {cin cin} eqb}
-    {xcpd     1 {cin vss} calb}
 }
 
 # mirror load, output and comparator stages
@@ -210,17 +191,14 @@ row pmos {
     {xccyp    1 {ccy y} cal}
     {xpkyp    1 {ccy park} calb}
     {xmpark   1 {park vdd} park}
-    {xeqp     1 {shift y} eqb}
-    {xeqdy    1 {y y} eq}
-    {xeqds    1 {shift shift} eq}
-    {xmshp    1 {shift vdd} pbias}
+    {xeqp     1 {cmp y} eqb}
     {xmr      1 {top sr} x}
     {xmenr    1 {sr vdd} vss}
     {xm6      8 {pgate s6 pgate s6 pgate s6 pgate s6 pgate} y}
     {xmen6    1 {s6 vdd} cal}
-    {xm8      2 {cmp s8 cmp} y}
+    {xm8      2 {d8 s8 d8} y}
     {xmen8    1 {s8 vdd} calb}
-    {xmip     1 {comp vdd} cin}
+    {xmc8     1 {cmp d8} low}
     {xmpbias  1 {pbias vdd} pbias}
     {xmcasp   1 {cas vdd} pbias}
 }
@@ -322,14 +300,14 @@ foreach row $rows {
     }
     lappend row_data [dict create type [dict get $row type] placed $placed width $x device_top $top]
 }
-# nets that reach only the right-hand column
-foreach net {vdd vss rep sink ccy pgate} { use_net $net }
+# eq reaches no device in the schematic, but it is a port and needs its label
+foreach net {vdd vss rep sink ccy pgate eq} { use_net $net }
 
 # Trunk positions
 # Every net has a vertical Metal4 trunk left of the rows, and the supplies are
 # wider. The high-impedance nets take the trunks nearest the rows and a free
 # track on each side in the channels, to keep their wiring capacitance low.
-set quiet {x y pgate cmp cin inp inn ccy sink}
+set quiet {x y pgate cmp inp inn ccy sink}
 set trunk_x [dict create]
 set trunk_w [dict create]
 set cursor 0.0
@@ -547,62 +525,51 @@ proc metal5_line {net x y} {
     trunk_touch $net $y
 }
 
-# Resistor bars in series
-# Draws a chain of bars left to right from x and takes both ends up to Metal5
-# lines at wire_y and wire_y + 1.5. Returns the chain's right edge.
-proc bar_chain {cell length x first last} {
-    global rf_width rf_bar row_y wire_y
-    set bars [expr {int(round($length / $rf_bar))}]
-    load $cell -silent
-    box values 0 0 0 0
-    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $rf_width l $rf_bar nx $bars bar 0 guard 0 vias 0 doports 1]]
-    save $cell
-    set found [read_cell $cell]
-    set heads [lsort -command by_x [dict get $found polycont]]
-    lassign [extent $found {poly ppolyres polycont}] rx1 ry1 rx2 ry2
-    load molt_amp -silent
-    set res_x [snap [expr {$x - $rx1}]]
-    set res_y [snap [expr {[lindex $row_y 0] - $ry1}]]
-    box values ${res_x}um ${res_y}um ${res_x}um ${res_y}um
-    getcell $cell child 0 0
-    set tops {}
-    set bottoms {}
-    foreach h $heads {
-        if {[lindex $h 1] > 0} { lappend tops $h } else { lappend bottoms $h }
-    }
-
-    # join neighbouring bars, bottoms then tops in turn
-    for {set i 0} {$i < $bars - 1} {incr i} {
-        set ends [expr {$i % 2 == 0 ? $bottoms : $tops}]
-        lassign [lindex $ends $i] ax1 ay1 ax2 ay2
-        lassign [lindex $ends [expr {$i + 1}]] bx1 by1 bx2 by2
-        rect metal1 [expr {$res_x + $ax1 - 0.05}] [expr {$res_y + $ay1}] [expr {$res_x + $bx2 + 0.05}] [expr {$res_y + $ay2}]
-    }
-
-    # chain ends up to Metal5
-    set wire_y [expr {max($wire_y, $res_y + $ry2 + 1.5)}]
-    foreach net [list $first $last] end [list [lindex $tops 0] [lindex $tops end]] {
-        lassign $end ex1 ey1 ex2 ey2
-        set x [expr {$res_x + ($ex1 + $ex2) / 2.0}]
-        set top [expr {$res_y + $ey2}]
-        rect metal1 [expr {$x - 0.15}] [expr {$res_y + $ey1}] [expr {$x + 0.15}] [expr {$top + 0.2}]
-        via via1 $x [expr {$top + 0.05}]
-        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$wire_y + 0.2}]
-        via via2 $x $wire_y
-        rect metal3 [expr {$x - 0.2}] [expr {$wire_y - 0.2}] [expr {$x + 0.2}] [expr {$wire_y + 0.2}]
-        via via3 $x $wire_y
-        rect metal4 [expr {$x - 0.2}] [expr {$wire_y - 0.2}] [expr {$x + 0.2}] [expr {$wire_y + 0.2}]
-        via via4 $x $wire_y
-        metal5_line $net [expr {$x + 0.3}] $wire_y
-        set wire_y [expr {$wire_y + 1.5}]
-    }
-    return [expr {$res_x + $rx2}]
+# Filter resistor bars in series
+set bars [expr {int(round($rf_length / $rf_bar))}]
+load rf_bars -silent
+box values 0 0 0 0
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $rf_width l $rf_bar nx $bars bar 0 guard 0 vias 0 doports 1]]
+save rf_bars
+set found [read_cell rf_bars]
+set heads [lsort -command by_x [dict get $found polycont]]
+lassign [extent $found {poly ppolyres polycont}] rx1 ry1 rx2 ry2
+load molt_amp -silent
+set res_x [snap [expr {$column_x - $rx1}]]
+set res_y [snap [expr {[lindex $row_y 0] - $ry1}]]
+box values ${res_x}um ${res_y}um ${res_x}um ${res_y}um
+getcell rf_bars child 0 0
+set tops {}
+set bottoms {}
+foreach h $heads {
+    if {[lindex $h 1] > 0} { lappend tops $h } else { lappend bottoms $h }
 }
 
-# filter resistor, then the level shift right of it
-set wire_y 0.0
-set right [bar_chain rf_bars $rf_length $column_x rep sink]
-bar_chain shift_bars $shift_length [expr {$right + 3.0}] shift cmp
+# join neighbouring bars, bottoms then tops in turn
+for {set i 0} {$i < $bars - 1} {incr i} {
+    set ends [expr {$i % 2 == 0 ? $bottoms : $tops}]
+    lassign [lindex $ends $i] ax1 ay1 ax2 ay2
+    lassign [lindex $ends [expr {$i + 1}]] bx1 by1 bx2 by2
+    rect metal1 [expr {$res_x + $ax1 - 0.05}] [expr {$res_y + $ay1}] [expr {$res_x + $bx2 + 0.05}] [expr {$res_y + $ay2}]
+}
+
+# chain ends up to Metal5, rep first
+set wire_y [expr {$res_y + $ry2 + 1.5}]
+foreach net {rep sink} end [list [lindex $tops 0] [lindex $tops end]] {
+    lassign $end ex1 ey1 ex2 ey2
+    set x [expr {$res_x + ($ex1 + $ex2) / 2.0}]
+    set top [expr {$res_y + $ey2}]
+    rect metal1 [expr {$x - 0.15}] [expr {$res_y + $ey1}] [expr {$x + 0.15}] [expr {$top + 0.2}]
+    via via1 $x [expr {$top + 0.05}]
+    rect metal2 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$wire_y + 0.2}]
+    via via2 $x $wire_y
+    rect metal3 [expr {$x - 0.2}] [expr {$wire_y - 0.2}] [expr {$x + 0.2}] [expr {$wire_y + 0.2}]
+    via via3 $x $wire_y
+    rect metal4 [expr {$x - 0.2}] [expr {$wire_y - 0.2}] [expr {$x + 0.2}] [expr {$wire_y + 0.2}]
+    via via4 $x $wire_y
+    metal5_line $net [expr {$x + 0.3}] $wire_y
+    set wire_y [expr {$wire_y + 1.5}]
+}
 
 # MIM capacitors above the resistor
 load cap_mim -silent
@@ -634,28 +601,6 @@ foreach {top bottom} {ccy pgate sink vss} {
 
     set cap_y [snap [expr {$cap_y + ($cy2 - $cy1) + 4.0}]]
 }
-
-# coupling capacitor above the others, cin on the top plate
-load cap_coupling -silent
-box values 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $coupling_side l $coupling_side doports 1]]
-save cap_coupling
-set found [read_cell cap_coupling]
-lassign [extent $found {metal5}] cx1 cy1 cx2 cy2
-lassign [extent $found {mimcapcontact}] tx1 ty1 tx2 ty2
-load molt_amp -silent
-set cap_x [snap [expr {$column_x + 4.0 - $cx1}]]
-box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-getcell cap_coupling child 0 0
-set left [expr {$cap_x + $cx1}]
-set middle [expr {$cap_y + ($ty1 + $ty2) / 2.0}]
-set y [expr {$middle + 1.5}]
-set x [expr {$left - 2.0}]
-rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$cap_x + $tx1 + 3.0}] [expr {$y + 1.0}]
-rect via5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-metal5_line cin $x $y
-metal5_line cmp [expr {$left + 1.0}] [expr {$middle - 1.5}]
 
 # Draw the trunks and label every net on them
 foreach net $nets {

@@ -4,12 +4,15 @@
 
 * analog blocks
 xcore vdd vss pgate va vb ibias vcas molt_core
-xamp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp comp molt_amp
+xamp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp molt_amp
 xswitch vdd vss va vb inp inn cmp cal calb molt_cal_switches
 xhold vdd vss va vb pgate molt_hold
 xtrimbias vdd vss pgate ibias tbias ptat_out molt_trim_bias
 xstart vdd vss pgate sense molt_startup
 xout vdd vss pgate vcas ptat_out molt_output
+
+* comparator inverter
+xcomp comp cmp vdd vss sg13g2_inv_1
 
 * core ready
 * The start-up block's sense node rises once the core passes about a fifth of

@@ -1,5 +1,5 @@
 * MOLT amplifier
-.subckt molt_amp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp comp
+.subckt molt_amp vdd vss inp inn pgate ibias tbias cal calb eq eqb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 cmp
 
 * bias diode and tail
 * Fingers of 2u/4u carry 1 uA each, so the finger count sets every ratio off ibias.
@@ -83,52 +83,25 @@ xmcasn cas cas low vss sg13_lv_nmos w=0.5u l=10u ng=1
 xmcasl low low vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * equalize switch
-* While clk is high y is shorted to shift, a level above cmp, so the comparator stage
-* settles as a diode with cmp near pgate, the output stage's own drain level, and y
-* starts each trial at the closed loop's level. A lone PMOS is used because y never
-* falls below about vdd - 0.45 V. An NMOS here leaked enough at ff and 105 C to move
-* the closed-loop offset by most of a code.
-xeqp shift eqb y vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-* Half-size dummies on both sides take back the switch's charge as it opens. Without
-* them y jumped by 2.6 mV at release at ss and 0 C, about 0.1 mV at the input, and
-* with a 1 um switch 1 mV still remained at ff and 105 C.
-xeqdy y eq y vdd sg13_lv_pmos w=0.25u l=0.5u ng=1
-xeqds shift eq shift vdd sg13_lv_pmos w=0.25u l=0.5u ng=1
-
-* level shift
-* A PTAT current through rppd gives y - pgate of the closed loop (0.11 to 0.16 V
-* from 0 to 105 C). The current is drawn back out of cmp by a copy of the same
-* branch, so the comparator stage sees no net current from it.
-* copy of xmpbias, 0.5 uA at 27 C
-xmshp shift pbias vdd vdd sg13_lv_pmos w=2.4u l=3u ng=1
-* one filter segment, about 0.13 V at 27 C
-xrshift shift cmp vss rppd w=0.5u l=480u
-* copy of xmpbiasn, the same current back out of cmp
-xmshn cmp ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
+* While clk is high y is shorted to cmp, so the comparator stage settles as a diode
+* and y starts each trial at the stage's own trip level instead of at x. A lone PMOS
+* is used because y never falls below about vdd - 0.45 V. Its gate sits above y when
+* off, so it leaks nothing from y into cmp, which is held at vss in normal mode. An
+* NMOS here leaks enough at ff and 105 C to move the closed-loop offset by most of a
+* code.
+xeqp cmp eqb y vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * comparator stage
-* A quarter of the output stage, on only while cal is high. Its drain is cmp itself,
-* because a cascode leaves no headroom at ss with cmp near pgate.
+* A quarter of the output stage, on only while cal is high. The cascode keeps the
+* gate-drain capacitance of xm8 from being multiplied by the stage gain onto y.
 xmen8 s8 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm8 cmp y s8 vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xm8 d8 y s8 vdd sg13_lv_pmos w=16u l=0.5u ng=2
+* Narrow, so d8 sits far enough above cmp for saturation while cmp rests at y.
+xmc8 cmp low d8 vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmc9 cmp cas d9 vss sg13_lv_nmos w=2u l=1u ng=1
 * source switch, a quarter of xmen7
 xm9 d9 sink s9 vss sg13_lv_nmos w=4u l=1u ng=2
 xmen9 s9 cal vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* comparator inverter
-* The inverter sees cmp through a capacitor and is reset to its own trip while eq is
-* high, so every decision starts at the trip whatever the level of cmp.
-* 54 fF, many times the inverter's input, so cin follows cmp
-xcac cin cmp cap_cmim w=6u l=6u
-* long channels keep the current small while the inverter sits at its trip
-xmip comp cin vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xmin comp cin vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* reset switch, and a half-size dummy that takes back its charge
-xreset cin eq comp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xresetd cin eqb cin vss sg13_lv_nmos w=0.25u l=0.13u ng=1
-* holds the inverter input low in normal mode, the size of xpd
-xcpd cin calb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * trim DAC
 xdac vdd vss x y tbias cal calb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 molt_trim_dac

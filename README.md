@@ -12,9 +12,8 @@ copy of that current through R_out, made of the same resistor units, gives
 `ptat_out`. The mirror devices are degenerated with rppd and cascoded from one
 gate, so their drain voltages, and with them the reading, do not follow the
 supply. At power-up a SystemVerilog SAR waits for the core to report `ready`,
-opens the loop, reads the amplifier's first stage as a comparator through an
-inverter that is reset to its own trip, and sets a 7-bit trim DAC that nulls
-the amplifier's offset. The
+opens the loop, reads the amplifier's first stage as a comparator through a
+kit inverter, and sets a 7-bit trim DAC that nulls the amplifier's offset. The
 DAC's unit current is a PTAT share plus a Vbe/R share, so its step stays
 within ±3 % over temperature and a code found cold still fits when the die is
 hot. A small hold amplifier keeps the core biased while the loop is open.
@@ -29,9 +28,9 @@ hot. A small hold amplifier keeps the core biased while the loop is open.
  pgate: gates of Mp_a, Mp_b, Mp_out and Mp_bias, driven by the amplifier
 
  va ─┬──────────────── inn ┐
- vb ─┴─ input switches ─ inp ├ first stage (trim DAC into x and y, eq switch y to the level shift)
+ vb ─┴─ input switches ─ inp ├ first stage (trim DAC into x and y, eq switch y to x)
                              ├── output stage, Cc to pgate ─────────── pgate
-                             └── comparator stage ─ coupled inverter ─ comp ─ SAR ─ trim[6:0], cal, eq, done
+                             └── comparator stage ─ kit inverter ─ comp ─ SAR ─ trim[6:0], cal, eq, done
 ```
 
 ## Results
