@@ -481,6 +481,29 @@ extracted amplifier).
 
 On the schematic fast read only +0.006 and +0.029 mV.
 
+The sensor's search follows these figures. With the corner's own resistor
+sheets it ends two codes low at fast, 105 °C and one code low at typical,
+105 °C, where the nominal residual offset exceeds the ±0.1 mV of the
+``residual_offset_nominal`` row (``signoff sim signoff/molt.toml sensor
+--corner typical,slow,fast --at temp=0,105 --at skew=0 --samples 0``,
+extracted amplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 °C
+     - 105 °C
+   * - typical
+     - code 63, +0.034 mV, +0.62 °C
+     - code 62, +0.151 mV, +0.93 °C
+   * - slow
+     - code 63, −0.059 mV, +0.48 °C
+     - code 63, −0.079 mV, −0.00 °C
+   * - fast
+     - code 63, +0.093 mV, +0.68 °C
+     - code 62, +0.228 mV, +1.11 °C
+
 Two causes added up. While eq shorted y to cmp, xm8's drain sat 0.15 to
 0.35 V above pgate behind its cascode, so the stage's diode level lay 1.0 to
 2.4 mV below the closed loop's y. And cmp rested 0.11 V (slow, 0 °C) to 0.38 V
