@@ -431,8 +431,8 @@ only the 0.01 mV of kickback on y.
 While eq shorts y to cmp, cmp rests at y, 70 to 100 mV above pgate, so xm8
 cannot see xm6's drain voltage. Centring the window within ±0.02 mV at every
 corner needs a level shift in the equalize loop and a reset of cmp to the
-inverter's own trip, which moves the inverter into the drawn amplifier. This
-is open. Note also that the nominal residual lands wherever the code levels
+inverter's own trip, which moves the inverter into the drawn amplifier. The
+next note covers that change. Note also that the nominal residual lands wherever the code levels
 fall, up to half a step from zero even with a centred window: at slow, 0 °C
 codes 62, 63 and 64 give +0.068, −0.042 and −0.152 mV.
 
@@ -452,6 +452,145 @@ fast at 0 and 105 °C:
    slow, 105 °C moved to code 62 (+0.011 mV).
 
 The second was kept for the hold loop and the comparator's memory.
+
+Decision window moved onto the closed-loop balance
+--------------------------------------------------
+
+The ``comparator`` bench prints ``window_centre_mv``, the centre of the
+search's decision window less the closed-loop balance, taken at the code where
+the search ends, and the ``window_centre`` row binds it to ±0.02 mV. The
+amplifier of the previous note reads the following (``signoff sim
+signoff/molt.toml comparator --corner typical,slow,fast --at temp=0,105``,
+extracted amplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 °C
+     - 105 °C
+   * - typical
+     - +0.009 mV
+     - +0.114 mV
+   * - slow
+     - −0.095 mV
+     - −0.055 mV
+   * - fast
+     - +0.157 mV
+     - +0.215 mV
+
+On the schematic fast read only +0.006 and +0.029 mV.
+
+The sensor's search follows these figures. With the corner's own resistor
+sheets it ends two codes low at fast, 105 °C and one code low at typical,
+105 °C, where the nominal residual offset exceeds the ±0.1 mV of the
+``residual_offset_nominal`` row (``signoff sim signoff/molt.toml sensor
+--corner typical,slow,fast --at temp=0,105 --at skew=0 --samples 0``,
+extracted amplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 °C
+     - 105 °C
+   * - typical
+     - code 63, +0.034 mV, +0.62 °C
+     - code 62, +0.151 mV, +0.93 °C
+   * - slow
+     - code 63, −0.059 mV, +0.48 °C
+     - code 63, −0.079 mV, −0.00 °C
+   * - fast
+     - code 63, +0.093 mV, +0.68 °C
+     - code 62, +0.228 mV, +1.11 °C
+
+Two causes added up. While eq shorted y to cmp, xm8's drain sat 0.15 to
+0.35 V above pgate behind its cascode, so the stage's diode level lay 1.0 to
+2.4 mV below the closed loop's y. And cmp rested 0.11 V (slow, 0 °C) to 0.38 V
+(fast, 105 °C) above the kit inverter's trip, so a trial that had to read rise
+first carried cmp that far down. The drawn amplifier moves the threshold, not
+the balance, by +0.15 to +0.19 mV at fast, where that swing is longest.
+
+Three changes to the amplifier were tried together.
+
+* Level shift. eq shorted y to ``shift``, which a copy of the pbias branch
+  (0.5 µA at 27 °C, PTAT) held 0.11 to 0.16 V above cmp through one 480 µm
+  rppd segment. A copy of xmpbiasn drew the same current back out of cmp.
+  The cascode xmc8 was removed, because with cmp near pgate it has no
+  headroom at ss, so xm8's drain was cmp and saw about the output stage's
+  drain voltage during equalize. The diode level then lay within 0.1 mV of
+  the closed loop's y at slow and fast (operating points, schematic).
+* Own inverter. The kit sg13g2_inv_1 gave way to an inverter inside
+  molt_amp (port ``comp``), which saw cmp through a 6 µm by 6 µm MIM
+  capacitor and was shorted to its own trip by an NMOS while eq was high, so
+  every trial started at the trip. An NMOS held the inverter's input low
+  while cal was low. Such an inverter has no static threshold, so the bench's
+  DC threshold sweep had to be dropped for it.
+* Switch charge. The eq switch was 0.5 µm by 0.5 µm with a 0.25 µm dummy on
+  each side, and the reset switch had a half-size dummy on eqb. In the layout
+  xmin stood between xreset and its dummy, so the cin track lay between the
+  eq and eqb tracks (4.07 and 4.14 fF).
+
+Three attempts were recorded. Each figure is ``window_centre_mv`` at 0 and
+105 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slow
+     - Typical
+     - Fast
+     - Source
+   * - 1: level shift, no cascode, coupled inverter
+     - −0.044 / −0.060 mV
+     - not run
+     - −0.114 / −0.151 mV
+     - schematic
+   * - 2: attempt 1 with half-size dummies on the 1 µm eq switch and on the
+       reset switch
+     - −0.002 / −0.002 mV
+     - +0.001 / −0.000 mV
+     - −0.015 / −0.030 mV
+     - schematic
+   * - 3: attempt 2 with the eq switch halved to 0.5 µm
+     - −0.003 / −0.002 mV
+     - +0.001 / −0.001 mV
+     - +0.001 / −0.007 mV
+     - schematic
+   * - 3, first drawing
+     - −0.065 / −0.075 mV
+     - −0.072 / −0.083 mV
+     - −0.070 / −0.091 mV
+     - extracted
+   * - 3, cin between eq and eqb
+     - +0.021 / +0.024 mV
+     - +0.026 / +0.026 mV
+     - +0.035 / +0.029 mV
+     - extracted
+
+In attempt 1 the eq switch's charge lifted y by 2.6 mV at release at slow,
+0 °C. In the first drawing of attempt 3 the eq track alone ran beside cin
+(4.08 fF) and dropped it by 17 mV as eq fell at fast, 105 °C. What is left in
+the drawn attempt 3 is charge that the eq and eqb edges leave on y and cin at
+release through the wiring, +0.021 to +0.035 mV at every corner. A cure needs
+those couplings balanced in the layout to a fraction of a femtofarad, or a
+decision that does not depend on them.
+
+The amplifier was returned to the design of the previous note, because the
+drawn attempt 3 misses the row as well and does not hold every other row.
+
+* The ``loop`` bench's operating point failed at slow, 0 °C (timestep too
+  small), so the ``phase_margin`` row could not be judged there.
+* The long-channel inverter and the uncascoded comparator stage leave comp
+  at 0.35 and 0.86 V at 1.2 V for a trial 50 µV beyond the threshold, inside
+  the 0.4 to 0.8 V band that the sensor bench's SAR input reads as unknown.
+  At typical, 105 °C the search then ended on code 64 with −0.083 mV, where
+  the comparator bench puts the end on code 63 (``sensor`` bench, typical,
+  extracted amplifier).
+
+The attempt stays in the project's history, and the ``window_centre`` row
+stays open.
 
 Crossings of process and passives
 ---------------------------------
