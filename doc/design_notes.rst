@@ -453,8 +453,8 @@ fast at 0 and 105 °C:
 
 The second was kept for the hold loop and the comparator's memory.
 
-Decision window moved onto the closed-loop balance
---------------------------------------------------
+Decision window still off centre
+--------------------------------
 
 The ``comparator`` bench prints ``window_centre_mv``, the centre of the
 search's decision window less the closed-loop balance, taken at the code where
