@@ -6,11 +6,32 @@ VDD ?=
 T ?=
 NPN_MISMATCH ?= 1
 RES_MISMATCH ?= 1
+JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 # every configuration in signoff/; a limits file is included by one and is not a configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sensor gain loop startup
+
+# The sensor rows also sweep the resistor skew and the reset release. Pinning
+# both to the deck's own values keeps one sensor run for each point.
+SENSOR_PLAIN := --at skew=0 --at trelease=30u
+
+# check the operating point before anything is built
+ifneq ($(filter bench mc,$(MAKECMDGOALS)),)
+POINT := $(shell $(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)")
+ifeq ($(POINT),)
+$(error CORNER=$(CORNER) VDD=$(VDD) T=$(T) is not a point of the specification's ranges, see the line above)
+endif
+endif
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+ifneq ($(filter-out 0 1,$(NPN_MISMATCH))$(filter-out 0 1,$(RES_MISMATCH))$(words $(NPN_MISMATCH) $(RES_MISMATCH)),2)
+$(error NPN_MISMATCH and RES_MISMATCH must each be 0 or 1, not '$(NPN_MISMATCH)' and '$(RES_MISMATCH)')
+endif
+endif
+ifeq ($(filter-out 0,$(JOBS)),)
+$(error JOBS must be a number of cores, not '$(JOBS)')
+endif
 
 include mk/cosim.mk
 include mk/model.mk
@@ -20,39 +41,40 @@ include mk/datasheet.mk
 
 all: cosim
 
-# benches at one operating point
-bench: cosim
-	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
-	status=0; \
+# benches at one operating point, then their key figures
+bench: cosim layout
+	@status=0; \
 	for bench in $(BENCHES); do \
-	  echo "== $$bench $$point"; \
-	  signoff sim signoff/molt.toml $$bench $$point --samples 0 || status=1; \
+	  plain=; [ $$bench = sensor ] && plain="$(SENSOR_PLAIN)"; \
+	  echo "== $$bench, $(POINT)"; \
+	  signoff sim signoff/molt.toml $$bench $(POINT) $$plain --samples 0 -j $(JOBS) --out build/bench/$$bench < /dev/null || status=1; \
 	done; \
+	echo "== key figures, $(POINT)"; \
+	$(PYTHON) scripts/bench_summary.py build/bench $(BENCHES) || status=1; \
 	exit $$status
 
 # fixed-seed mismatch samples of the sensor bench (NPN_MISMATCH=0 or
 # RES_MISMATCH=0 turns that device type's mismatch off)
-mc: cosim
-	@point=$$($(PYTHON) scripts/point.py "$(CORNER)" "$(VDD)" "$(T)") || exit 2; \
-	for flag in "NPN_MISMATCH=$(NPN_MISMATCH)" "RES_MISMATCH=$(RES_MISMATCH)"; do \
-	  case "$${flag#*=}" in 0|1) ;; *) echo "error: $${flag%%=*} must be 0 or 1, not '$${flag#*=}'" >&2; exit 2;; esac; \
-	done; \
-	echo "== sensor, 20 mismatch samples, $$point, npn mismatch $(NPN_MISMATCH), resistor mismatch $(RES_MISMATCH)"; \
-	signoff sim signoff/molt.toml sensor $$point --at npn_mismatch=$(NPN_MISMATCH) --at res_mismatch=$(RES_MISMATCH) --samples 20; \
-	status=$$?; \
+mc: cosim layout
+	@echo "== sensor, 20 mismatch samples, $(POINT), npn mismatch $(NPN_MISMATCH), resistor mismatch $(RES_MISMATCH)"
+	@status=0; \
+	signoff sim signoff/molt.toml sensor $(POINT) $(SENSOR_PLAIN) --at npn_mismatch=$(NPN_MISMATCH) --at res_mismatch=$(RES_MISMATCH) \
+	  --samples 20 -j $(JOBS) --out build/mc < /dev/null || status=1; \
 	echo "== code, residual offset and temperature error after calibration, each sample"; \
-	for log in $$(ls build/signoff/molt.sim.sensor/spec/sensor/*sample*/run.log | sort -V); do \
+	logs=$$(ls build/mc/spec/sensor/*_sample_*/run.log 2>/dev/null | sort -V); \
+	if [ -z "$$logs" ]; then echo "make mc: no sample runs in build/mc/spec/sensor" >&2; exit 1; fi; \
+	for log in $$logs; do \
 	  sample=$$(basename $$(dirname $$log)); \
 	  code=$$(sed -n 's/^code = //p' $$log); \
 	  offset=$$(sed -n 's/^offset_mv = //p' $$log); \
 	  error=$$(sed -n 's/^temp_error_c = //p' $$log); \
-	  echo "$$sample code $${code:-none} offset_mv $${offset:-none} temp_error_c $${error:-none}"; \
+	  echo "sample $${sample##*_sample_} code $${code:-missing} offset_mv $${offset:-missing} temp_error_c $${error:-missing}"; \
 	done; \
 	exit $$status
 
 # slope constant from the typical corner, 0 to 105 C
-slope: cosim
-	signoff sim signoff/molt.toml sensor --corner typical --at temp=0,27,55,80,105 --samples 0
+slope: cosim layout
+	signoff sim signoff/molt.toml sensor --corner typical --at temp=0,27,55,80,105 --samples 0 -j $(JOBS)
 	$(PYTHON) model/fit_slope.py build/signoff/molt.sim.sensor/spec/sensor \
 	  --name "make slope: signoff sim signoff/molt.toml sensor --corner typical --at temp=0,27,55,80,105 --samples 0 (schematic)"
 

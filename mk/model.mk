@@ -1,26 +1,47 @@
 # MOLT model records
 
 RUN ?= build/signoff/molt
+JOBS ?= $(shell nproc)
+MODEL_DIR := build/model
+comma := ,
+
+# The whole run's mismatch rows, each at one point. The sensor rows are pinned
+# to the point's plain values, so each call runs the 20 samples and one
+# nominal run.
+SPREAD_SLOW := --corner slow --at vdd=1.08 --at temp=0 --at npn_mismatch=1 --at res_mismatch=1 --at skew=0 --at trelease=30u
+SPREAD_TYPICAL := --corner typical --at vdd=1.2 --at temp=105 --at npn_mismatch=0 --at res_mismatch=1 --at skew=0 --at trelease=30u
+
+# signoff sim exits 1 when a row misses its limit and 2 when it cannot run.
+# The yield rows of these calls are judged away from their own corner, so a
+# miss is expected, and spread.py refuses a sample without its figures.
+define model_sim
+status=0; signoff sim signoff/molt.toml $(1) -j $(JOBS) --out $(2) < /dev/null || status=$$?; \
+if [ $$status -gt 1 ]; then echo "make model: signoff sim could not run, see above" >&2; exit $$status; fi
+endef
 
 .PHONY: model model-spread
 
 # model bench at every corner, its records, then the mismatch spread
-# signoff sim exits 1 when the agreement misses its limit at a corner other than
-# typical, where no row binds it; the records still show it.
-model: layout cosim
-	@echo "== model bench, typical, slow and fast"
-	@rm -rf build/model/sim
-	@status=0; signoff sim signoff/molt.toml model --corner typical,slow,fast -j 3 --samples 0 --out build/model/sim < /dev/null || status=$$?; \
-	  if [ $$status -gt 1 ]; then echo "make model: the model bench could not run" >&2; exit $$status; fi
-	@$(PYTHON) model/records.py --sim build/model/sim --out build/model/records.json
-	$(model_spread)
+# The model bench runs five decks at once at each corner, whatever JOBS is.
+# signoff sim exits 1 when the agreement misses its limit at a corner other
+# than typical, where no row binds it; the records still show it.
+model: cosim layout
+	@rm -rf $(MODEL_DIR)
+	@echo "== model bench, typical, slow and fast, into $(MODEL_DIR)/sim"
+	@$(call model_sim,model --corner typical$(comma)slow$(comma)fast --samples 0,$(MODEL_DIR)/sim)
+	@echo "== model records"
+	@$(PYTHON) model/records.py --sim $(MODEL_DIR)/sim --out $(MODEL_DIR)/records.json
+	@echo "== sensor, 20 mismatch samples, slow, 1.08 V, 0 C, into $(MODEL_DIR)/samples-slow"
+	@$(call model_sim,sensor $(SPREAD_SLOW) --samples 20,$(MODEL_DIR)/samples-slow)
+	@echo "== sensor, 20 mismatch samples, typical, 1.2 V, 105 C, npn mismatch off, into $(MODEL_DIR)/samples-typical"
+	@$(call model_sim,sensor $(SPREAD_TYPICAL) --samples 20,$(MODEL_DIR)/samples-typical)
+	@echo "== model/spread.py"
+	@$(PYTHON) model/spread.py --slow-samples $(MODEL_DIR)/samples-slow --typical-samples $(MODEL_DIR)/samples-typical \
+	  --prefix $(MODEL_DIR)/spread --jobs $(JOBS) --out $(MODEL_DIR)/spread.json
 
-# mismatch spread of the residual offset at slow and of the reading at typical, 105 C
+# mismatch spread from the samples of a whole run, RUN=DIR
 # The comparator and gain benches run on the extracted amplifier, so the layout is drawn first.
 model-spread: layout
-	$(model_spread)
-
-define model_spread
-@test -d "$(RUN)/spec/sensor" || { echo "error: $(RUN)/spec/sensor does not exist; give RUN=DIR of a whole signoff run with its mismatch samples" >&2; exit 1; }
-$(PYTHON) model/spread.py --run "$(RUN)" --out build/model/spread.json
-endef
+	@test -d "$(RUN)/spec/sensor" || { echo "error: $(RUN)/spec/sensor does not exist; give RUN=DIR of a whole signoff run with its mismatch samples, or run make model" >&2; exit 1; }
+	@echo "== model/spread.py, samples of $(RUN)"
+	@$(PYTHON) model/spread.py --run "$(RUN)" --prefix $(MODEL_DIR)/spread --jobs $(JOBS) --out $(MODEL_DIR)/spread.json

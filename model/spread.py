@@ -73,6 +73,20 @@ def sample_figures(run, stem, names):
     return samples
 
 
+def sim_sample_figures(out, names):
+    """One figure set for each of the 20 samples of a signoff sim of the sensor bench at one point."""
+    folder = Path(out) / "spec" / "sensor"
+    if not folder.is_dir():
+        raise SpreadError(f"{folder}: no sensor runs; make model runs them")
+    samples = []
+    for index in range(1, SAMPLES + 1):
+        logs = sorted(folder.glob(f"*_sample_{index}/run.log"))
+        if len(logs) != 1:
+            raise SpreadError(f"{folder}: {len(logs)} run logs of sample {index}, not one")
+        samples.append(read_log(logs[0], names))
+    return samples
+
+
 # kit mismatch parameters
 
 def kit_models():
@@ -250,8 +264,8 @@ def signoff_sim(bench, corner, temp_c, out, schematic=False):
     return run_log(out, bench)
 
 
-def run_blocks(prefix, reuse):
-    """The block runs that the model reads, at most three at once."""
+def run_blocks(prefix, reuse, jobs=3):
+    """The block runs that the model reads, at most jobs at once."""
     runs = {
         "comparator": ("comparator", "slow", 0, f"{prefix}-comparator", False),
         "gain": ("gain", "slow", 0, f"{prefix}-gain", False),
@@ -265,17 +279,23 @@ def run_blocks(prefix, reuse):
             say(f"reuse {logs[key].relative_to(ROOT)}")
         return logs
 
-    # comparator alone beside the three shorter runs in turn
-    def worker(keys):
-        for key in keys:
+    # longest run first, then the others as cores free up
+    waiting = ["comparator", "gain", "op_typical", "op_slow"]
+    lock = threading.Lock()
+
+    def worker():
+        while not errors:
+            with lock:
+                if not waiting:
+                    return
+                key = waiting.pop(0)
             try:
                 logs[key] = signoff_sim(*runs[key])
             except SpreadError as error:
                 errors.append(str(error))
                 return
 
-    threads = [threading.Thread(target=worker, args=(keys,))
-               for keys in (["comparator"], ["gain", "op_slow"], ["op_typical"])]
+    threads = [threading.Thread(target=worker) for _ in range(min(jobs, len(waiting)))]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -486,9 +506,13 @@ def bar(count, largest, width=40):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="MOLT mismatch spread of the residual offset and the output")
-    parser.add_argument("--run", required=True, help="folder of a whole signoff run with its mismatch samples")
+    parser.add_argument("--run", help="folder of a whole signoff run with its mismatch samples")
+    parser.add_argument("--slow-samples", help="signoff sim folder of 20 sensor samples at slow, 0 C, in place of --run")
+    parser.add_argument("--typical-samples",
+                        help="signoff sim folder of 20 sensor samples at typical, 105 C, npn mismatch off, in place of --run")
     parser.add_argument("--out", default="build/model/spread.json")
     parser.add_argument("--prefix", default="build/signoff/spread", help="stem of the block run folders")
+    parser.add_argument("--jobs", type=int, default=3, help="block runs at once")
     parser.add_argument("--draws", type=int, default=5000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--reuse", action="store_true", help="read the block runs of an earlier call")
@@ -498,19 +522,31 @@ def main(argv=None):
     try:
         if args.draws < 2:
             raise SpreadError("--draws must be at least 2")
+        if args.jobs < 1:
+            raise SpreadError("--jobs must be at least 1")
+        if bool(args.run) == bool(args.slow_samples or args.typical_samples) \
+                or not args.run and not (args.slow_samples and args.typical_samples):
+            raise SpreadError("give either --run or both --slow-samples and --typical-samples")
 
-        # whole-run samples first, so that a wrong RUN stops at once
-        say(f"read the mismatch samples of {args.run}")
-        slow_samples = sample_figures(args.run, "slow", ["offset_mv", "code"])
-        typical_samples = sample_figures(args.run, "typical_npn_mismatch_0_temp_105",
-                                         ["temp_error_c", "offset_mv"])
+        # transistor samples first, so that a wrong folder stops at once
+        if args.run:
+            say(f"read the mismatch samples of {args.run}")
+            slow_samples = sample_figures(args.run, "slow", ["offset_mv", "code"])
+            typical_samples = sample_figures(args.run, "typical_npn_mismatch_0_temp_105",
+                                             ["temp_error_c", "offset_mv"])
+            transistors = args.run
+        else:
+            say(f"read the mismatch samples of {args.slow_samples} and {args.typical_samples}")
+            slow_samples = sim_sample_figures(args.slow_samples, ["offset_mv", "code"])
+            typical_samples = sim_sample_figures(args.typical_samples, ["temp_error_c", "offset_mv"])
+            transistors = f"{args.slow_samples} and {args.typical_samples}"
 
         say("read the kit's mismatch parameters")
         kit = kit_mismatch()
         slope = read_slope()
 
         # block runs
-        logs = run_blocks(args.prefix, args.reuse)
+        logs = run_blocks(args.prefix, args.reuse, args.jobs)
         comparator = read_log(logs["comparator"], ["threshold_uv", "dac_step_mv"])
         gain = read_log(logs["gain"], ["offset_uv"])
         op_slow = read_log(logs["op_slow"], OP_FIGURES)
@@ -577,7 +613,7 @@ def main(argv=None):
     # spread.json
     run_names = {key: str(Path(log).parent.relative_to(ROOT)) for key, log in logs.items()}
     result = {
-        "generated_by": "model/spread.py (make model-spread); do not edit",
+        "generated_by": "model/spread.py (make model); do not edit",
         "offset_spread": {
             "corner": "slow", "temp_c": 0, "draws": args.draws, "seed": args.seed,
             "mean_mv": float(np.mean(offsets)), "sigma_mv": sigma_about_mean(offsets),
@@ -588,7 +624,7 @@ def main(argv=None):
             "nominal_code": offset["nominal_code"], "nominal_offset_mv": offset["nominal_offset_mv"],
             "source": (f"model; threshold and step from {run_names['comparator']}, closed-loop offset from "
                        f"{run_names['gain']} (extracted amplifier), sensitivities from {run_names['op_slow']} "
-                       f"(schematic), sigmas from the kit's mismatch models; transistors from {args.run}"),
+                       f"(schematic), sigmas from the kit's mismatch models; transistors from {transistors}"),
         },
         "output_spread": {
             "corner": "typical", "temp_c": 105, "draws": args.draws, "seed": args.seed,
@@ -599,7 +635,7 @@ def main(argv=None):
             "transistor_temp_errors_c": transistor_errors,
             "transistor_temp_errors_less_offset_c": offset_free,
             "source": (f"model; sensitivities from {run_names['op_typical']} (schematic), sigmas from the kit's "
-                       f"mismatch models and the scaled npn13G2 proposal; transistors from {args.run}"),
+                       f"mismatch models and the scaled npn13G2 proposal; transistors from {transistors}"),
         },
     }
     out = ROOT / args.out

@@ -4,6 +4,8 @@ import math
 import pathlib
 import sys
 import tempfile
+import threading
+import time
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -115,6 +117,60 @@ class LogTest(unittest.TestCase):
             (sample / "run.log").write_text("offset_mv = -0.1\n")
             with self.assertRaisesRegex(spread.SpreadError, "slow_sample_2"):
                 spread.sample_figures(folder, "slow", ["offset_mv"])
+
+    def test_sim_samples_read_in_order(self):
+        print("spread: 20 samples of one signoff sim point are read by their number")
+        with tempfile.TemporaryDirectory() as folder:
+            stem = "slow_npn_mismatch_1.0_temp_0.0_vdd_1.08"
+            for index in range(1, 21):
+                sample = pathlib.Path(folder) / "spec" / "sensor" / f"{stem}_sample_{index}"
+                sample.mkdir(parents=True)
+                (sample / "run.log").write_text(f"offset_mv = {index / 100}\n")
+            plain = pathlib.Path(folder) / "spec" / "sensor" / stem
+            plain.mkdir()
+            (plain / "run.log").write_text("offset_mv = 9\n")
+            samples = spread.sim_sample_figures(folder, ["offset_mv"])
+        self.assertEqual([sample["offset_mv"] for sample in samples], [index / 100 for index in range(1, 21)])
+
+    def test_sim_samples_missing_fail(self):
+        print("spread: a signoff sim folder without its 20 samples must fail")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(spread.SpreadError, "make model runs them"):
+                spread.sim_sample_figures(folder, ["offset_mv"])
+            sample = pathlib.Path(folder) / "spec" / "sensor" / "typical_sample_1"
+            sample.mkdir(parents=True)
+            (sample / "run.log").write_text("offset_mv = -0.1\n")
+            with self.assertRaisesRegex(spread.SpreadError, "sample 2, not one"):
+                spread.sim_sample_figures(folder, ["offset_mv"])
+
+    def test_block_runs_held_to_jobs(self):
+        print("spread: block runs never exceed --jobs at once")
+        running, peak, lock = [0], [0], threading.Lock()
+
+        def fake_sim(bench, corner, temp_c, out, schematic=False):
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+            return out
+
+        original = spread.signoff_sim
+        spread.signoff_sim = fake_sim
+        try:
+            for jobs in (1, 2, 3):
+                peak[0] = 0
+                logs = spread.run_blocks("build/never", False, jobs)
+                self.assertEqual(sorted(logs), ["comparator", "gain", "op_slow", "op_typical"])
+                self.assertEqual(peak[0], jobs)
+        finally:
+            spread.signoff_sim = original
+
+    def test_sample_source_needed(self):
+        print("spread: neither a whole run nor both sample folders must fail")
+        for argv in ([], ["--slow-samples", "a"], ["--run", "a", "--typical-samples", "b"]):
+            self.assertEqual(spread.main(argv + ["--out", "build/never.json"]), 1)
 
 
 class WorstTest(unittest.TestCase):

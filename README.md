@@ -171,26 +171,43 @@ restarts the sequence.
 
 ## Getting started
 
-On a fresh machine these two commands do all the set-up that they need:
+You set `PDK_ROOT` to the kit's root and `PYTHON_EXE` to KLayout's Python, as
+CI does. Every command below then builds what it needs from a fresh clone (the
+co-simulation library and the layout) and prints a line before each step. Run
+them in this order:
 
 ```
-make bench          # the benches at the typical corner
-make test           # the project's own tests, the drawn amplifier and its rule check, then signoff run on every configuration
+make bench CORNER=ss VDD=1.08 T=0   # sensor, gain, loop and start-up benches at one point
+make mc CORNER=ss VDD=1.08 T=0      # the sensor bench on 20 mismatch samples
+make layout && make extract         # the drawn amplifier and its LVS, a few seconds
+make model                          # the model at three corners and its mismatch spread
+make test                           # unit tests, the rule check, then signoff run on every configuration, about 51 minutes
+make datasheet                      # needs the whole runs of make test and the records of make model
 ```
 
 `make bench` and `make mc` take a point of the specification's ranges. An
-unknown corner, or a supply or temperature outside them, stops with an error.
+unknown corner, or a supply or temperature outside them, stops with an error
+before anything is built. `make bench` ends with the key figures of each bench
+(temperature error, trim code, residual offset, calibration time, supply
+current, DC gain, phase margin and start-up settling). A figure that a run did
+not print reads `missing`, and the command then fails.
+
+The signoff sim calls of every target use `JOBS` cores, by default all of the
+machine's (`make model JOBS=2`). The model bench runs five decks at once at
+each corner whatever `JOBS` is. `make datasheet` checks its inputs first and
+names the command that makes each missing one, before it runs any simulation.
 
 | Command | What it does |
 |---|---|
-| `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point (CORNER is tt, ss or ff) |
-| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples, with each code, residual offset and temperature error; `NPN_MISMATCH=0` or `RES_MISMATCH=0` turns that device type's mismatch off |
+| `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point into `build/bench` (CORNER is tt, ss or ff), then their key figures |
+| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples into `build/mc`, with each code, residual offset and temperature error; `NPN_MISMATCH=0` or `RES_MISMATCH=0` turns that device type's mismatch off |
 | `make slope` | refits the slope constant S from the typical runs into `benches/slope.inc` |
 | `make cosim` | builds the SAR's co-simulation library with Verilator (`ngspice vlnggen`) |
 | `make logic` | the SAR's self-checking bench and reset test in Icarus |
 | `make layout` | draws molt_amp with its trim DAC from `layout/molt_amp.tcl` in Magic into `build/layout/molt_amp.gds` |
 | `make extract` | runs `signoff extract` on the drawn amplifier and prints the LVS match and the wiring capacitance |
-| `make model` | the model bench at typical, slow and fast, then the mismatch spread of the residual offset and of the reading, into `build/model` |
+| `make model` | the model bench at typical, slow and fast, 20 sensor mismatch samples at slow, 0 °C and at typical, 105 °C with npn mismatch off, then the mismatch spread of the residual offset and of the reading, into `build/model` |
+| `make model-spread RUN=DIR` | the mismatch spread from the samples of a whole run in place of those of `make model` |
 | `make datasheet` | the supply-rejection and schematic-amplifier runs, then `doc/datasheet.md` and its plots from the last whole runs in `build/signoff/molt` and `build/signoff/molt_amp` and from `build/model` |
 
 ## Sign-off
