@@ -33,6 +33,14 @@ ifeq ($(filter-out 0,$(JOBS)),)
 $(error JOBS must be a number of cores, not '$(JOBS)')
 endif
 
+# signoff sim prints nothing until its last run ends, so scripts/progress.py
+# reports the runs as they finish. Arguments: folder, bench, last figure,
+# runs, and any options of the script.
+define watch
+$(PYTHON) scripts/progress.py $(1) $(2) $(3) $(4) $(5) & watcher=$$!
+endef
+unwatch = kill $$watcher 2>/dev/null; wait $$watcher 2>/dev/null
+
 include mk/cosim.mk
 include mk/model.mk
 include mk/datasheet.mk
@@ -42,24 +50,36 @@ include mk/datasheet.mk
 all: cosim
 
 # benches at one operating point, then their key figures
+# signoff sim exits 1 when a row misses its limit at the point and 2 when it
+# cannot run. A miss is a result, so only a run that could not start or a
+# missing key figure fails the command.
 bench: cosim layout
-	@status=0; \
+	@rm -rf build/bench; status=0; missed=; \
 	for bench in $(BENCHES); do \
 	  plain=; [ $$bench = sensor ] && plain="$(SENSOR_PLAIN)"; \
 	  echo "== $$bench, $(POINT)"; \
-	  signoff sim signoff/molt.toml $$bench $(POINT) $$plain --samples 0 -j $(JOBS) --out build/bench/$$bench < /dev/null || status=1; \
+	  code=0; signoff sim signoff/molt.toml $$bench $(POINT) $$plain --samples 0 -j $(JOBS) --out build/bench/$$bench < /dev/null || code=$$?; \
+	  if [ $$code -gt 1 ]; then status=1; elif [ $$code -eq 1 ]; then missed="$$missed $$bench"; fi; \
 	done; \
 	echo "== key figures, $(POINT)"; \
 	$(PYTHON) scripts/bench_summary.py build/bench $(BENCHES) || status=1; \
+	if [ -n "$$missed" ]; then echo "make bench: a row missed its limit or a run failed in$$missed, see the lines above"; \
+	else echo "make bench: every row of these benches is met at this point"; fi; \
 	exit $$status
 
 # fixed-seed mismatch samples of the sensor bench (NPN_MISMATCH=0 or
 # RES_MISMATCH=0 turns that device type's mismatch off)
+# The yield rows are judged at this point with these mismatch settings, away
+# from their own, so a miss is reported and does not fail the command.
 mc: cosim layout
 	@echo "== sensor, 20 mismatch samples, $(POINT), npn mismatch $(NPN_MISMATCH), resistor mismatch $(RES_MISMATCH)"
-	@status=0; \
+	@rm -rf build/mc; status=0; result=0; lacking=0; \
+	$(call watch,build/mc,sensor,offset_pass,21); \
 	signoff sim signoff/molt.toml sensor $(POINT) $(SENSOR_PLAIN) --at npn_mismatch=$(NPN_MISMATCH) --at res_mismatch=$(RES_MISMATCH) \
-	  --samples 20 -j $(JOBS) --out build/mc < /dev/null || status=1; \
+	  --samples 20 -j $(JOBS) --out build/mc < /dev/null || result=$$?; \
+	$(unwatch); \
+	if [ $$result -gt 1 ]; then echo "make mc: signoff sim could not run, see above" >&2; exit $$result; fi; \
+	if [ $$result -eq 1 ]; then echo "make mc: a row missed its limit at this point or a run failed, see the lines above"; fi; \
 	echo "== code, residual offset and temperature error after calibration, each sample"; \
 	logs=$$(ls build/mc/spec/sensor/*_sample_*/run.log 2>/dev/null | sort -V); \
 	if [ -z "$$logs" ]; then echo "make mc: no sample runs in build/mc/spec/sensor" >&2; exit 1; fi; \
@@ -68,8 +88,12 @@ mc: cosim layout
 	  code=$$(sed -n 's/^code = //p' $$log); \
 	  offset=$$(sed -n 's/^offset_mv = //p' $$log); \
 	  error=$$(sed -n 's/^temp_error_c = //p' $$log); \
+	  [ -n "$$code" ] && [ -n "$$offset" ] && [ -n "$$error" ] || lacking=1; \
 	  echo "sample $${sample##*_sample_} code $${code:-missing} offset_mv $${offset:-missing} temp_error_c $${error:-missing}"; \
 	done; \
+	count=$$(echo $$logs | wc -w); \
+	if [ $$count -ne 20 ]; then echo "make mc: $$count sample runs, not 20" >&2; status=1; fi; \
+	if [ $$lacking -ne 0 ]; then echo "make mc: a sample lacks a figure, see its run.log in build/mc/spec/sensor" >&2; status=1; fi; \
 	exit $$status
 
 # slope constant from the typical corner, 0 to 105 C

@@ -45,14 +45,15 @@ def read_corner(path, corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Collect the model bench's output of every corner")
-    parser.add_argument("--sim", required=True, help="signoff sim folder of the model bench")
+    parser.add_argument("--sim", required=True,
+                        help="folder with one signoff sim folder of the model bench for each corner, named after it")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    records = {"source": f"model bench runs in {args.sim} (signoff sim, one run per corner)", "corners": {}}
+    records = {"source": f"model bench runs in {args.sim} (signoff sim, one call per corner)", "corners": {}}
     try:
         for corner in CORNERS:
-            path = Path(args.sim) / "spec" / "model" / corner / "model.json"
+            path = Path(args.sim) / corner / "spec" / "model" / corner / "model.json"
             entry = read_corner(path, corner)
             records["corners"][corner] = entry
             worst = max(entry["model_temp_error_c"], key=abs)

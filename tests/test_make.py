@@ -70,9 +70,9 @@ class DryRunTest(unittest.TestCase):
         print("make: mc builds the cosim library and the layout, then runs 20 samples and lists them")
         text = self.dry_run("mc", *POINT, "JOBS=2")
         self.assert_in_order(text, [
-            COSIM, *LAYOUT,
+            COSIM, *LAYOUT, "scripts/progress.py build/mc sensor offset_pass 21",
             "signoff sim signoff/molt.toml sensor --corner slow --at vdd=1.08 --at temp=0",
-            "--samples 20 -j 2 --out build/mc", "build/mc/spec/sensor/*_sample_*/run.log"], "make mc")
+            "--samples 20 -j 2 --out build/mc", "kill $watcher", "build/mc/spec/sensor/*_sample_*/run.log"], "make mc")
 
     def test_layout_then_extract(self):
         print("make: extract draws the layout first")
@@ -84,8 +84,11 @@ class DryRunTest(unittest.TestCase):
         text = self.dry_run("model", "JOBS=2")
         self.assert_in_order(text, [
             COSIM, *LAYOUT,
-            "signoff sim signoff/molt.toml model --corner typical,slow,fast --samples 0 -j 2 --out build/model/sim",
+            "for corner in typical slow fast",
+            "scripts/progress.py build/model/sim/$corner model agreement_c 1 --echo model:",
+            "signoff sim signoff/molt.toml model --corner $corner --samples 0 -j 2 --out build/model/sim/$corner",
             "model/records.py --sim build/model/sim",
+            "scripts/progress.py build/model/samples-slow sensor offset_pass 21",
             "signoff sim signoff/molt.toml sensor --corner slow",
             "--samples 20 -j 2 --out build/model/samples-slow",
             "signoff sim signoff/molt.toml sensor --corner typical",
@@ -105,10 +108,20 @@ class DryRunTest(unittest.TestCase):
 
     def test_bad_point_stops(self):
         print("make: bench and mc refuse a point outside the specification before building anything")
-        for args in (["bench", "CORNER=xx"], ["mc", "VDD=1.5"], ["bench", "T=-40"], ["mc", "NPN_MISMATCH=2"]):
+        cases = [
+            (["bench", "CORNER=nokit"], "unknown corner nokit"),
+            (["bench", "VDD=2"], "VDD=2 V is outside"),
+            (["bench", "T=abc"], "T=abc is not a number"),
+            (["bench", "T=-40"], "T=-40 C is outside"),
+            (["mc", "CORNER=nokit"], "unknown corner nokit"),
+            (["mc", "VDD=1.5"], "VDD=1.5 V is outside"),
+            (["mc", "T=abc"], "T=abc is not a number"),
+            (["mc", "NPN_MISMATCH=2"], "NPN_MISMATCH and RES_MISMATCH must each be 0 or 1"),
+        ]
+        for args, message in cases:
             done = make(self.tree, "-n", *args)
             self.assertNotEqual(done.returncode, 0, f"make -n {' '.join(args)} ran:\n{done.stdout}")
-            self.assertRegex(done.stderr, r"error|must", done.stderr)
+            self.assertIn(message, done.stderr)
             self.assertNotIn(COSIM, done.stdout)
 
     def test_readme_commands(self):
@@ -116,12 +129,21 @@ class DryRunTest(unittest.TestCase):
         readme = (ROOT / "README.md").read_text()
         section = re.search(r"(?ms)^## Getting started\n(.*?)^## ", readme)
         self.assertIsNotNone(section, "README.md has no Getting started section")
-        commands = sorted(set(re.findall(r"`make ([a-z][^`]*)`", section[1])))
+        commands = set(re.findall(r"`make ([a-z][^`]*)`", section[1]))
+
+        # add the lines of the command block
+        for block in re.findall(r"(?ms)^```\n(.*?)^```", section[1]):
+            for line in block.splitlines():
+                for part in line.split("#")[0].split("&&"):
+                    if part.strip().startswith("make "):
+                        commands.add(part.strip()[len("make "):])
+        commands = sorted(commands)
         self.assertIn("bench CORNER=ss VDD=1.08 T=0", commands)
         for command in commands:
             words = command.split()
             if words[0] == "datasheet":
                 continue
+            print(f"make: dry run of make {command}")
             self.dry_run(*words)
 
 
