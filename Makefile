@@ -29,7 +29,7 @@ ifneq ($(filter-out 0 1,$(NPN_MISMATCH))$(filter-out 0 1,$(RES_MISMATCH))$(words
 $(error NPN_MISMATCH and RES_MISMATCH must each be 0 or 1, not '$(NPN_MISMATCH)' and '$(RES_MISMATCH)')
 endif
 endif
-ifeq ($(filter-out 0,$(JOBS)),)
+ifeq ($(shell echo '$(JOBS)' | grep -Ex '[1-9][0-9]*'),)
 $(error JOBS must be a number of cores, not '$(JOBS)')
 endif
 

@@ -580,3 +580,21 @@ temperatures carry the two settled states of the note above (0.14 to
 0.18 °C). Each of these is a difference between the transistors' transient
 and the model's operating points, not an error of a term, so the terms were
 left as they are.
+
+Commands that needed an earlier run
+-----------------------------------
+
+On a fresh clone ``make bench`` and ``make mc`` stopped at once, because
+``signoff/molt.toml`` takes molt_amp from ``build/layout/molt_amp.gds`` and
+only ``make layout`` wrote it. ``make model`` read its mismatch samples from a
+whole ``signoff run`` and stopped after seven minutes of model bench when
+there was none, and ``make datasheet`` stopped on the missing spread only
+after its own simulations. signoff sim prints nothing until its last run
+ends, so these commands also stayed silent for minutes.
+
+Fix: ``make bench``, ``make mc`` and ``make model`` build the co-simulation
+library and draw the layout first. ``make model`` runs its own 20 samples at
+the two points of the spread (slow, 1.08 V, 0 °C, and typical, 1.2 V, 105 °C
+with npn mismatch off), and ``make datasheet`` checks its inputs before any
+simulation. ``scripts/progress.py`` reports each run of a signoff sim as it
+ends, and the model bench runs one corner at a time.

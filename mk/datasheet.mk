@@ -12,7 +12,7 @@ DATASHEET_TEMPS := 0,27,55,80,105
 # check every input before the first simulation
 datasheet_lacks = $(if $(filter-out $(wildcard $(1)),$(1)),$(info make datasheet: $(2))missing)
 ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
-WHOLE_RUN := make test makes it (signoff run of every configuration, about 51 minutes), or give
+WHOLE_RUN := make test makes it (signoff run of every configuration, about 50 minutes on 7 cores), or give
 DATASHEET_MISSING := $(strip \
   $(call datasheet_lacks,$(RUN)/spec/values.csv $(RUN)/report.json,$(RUN) holds no whole run of signoff/molt.toml; $(WHOLE_RUN) RUN=DIR) \
   $(if $(wildcard $(RUN)/spec/values.csv),$(call datasheet_lacks,$(MODEL_BENCH)/model.json,$(MODEL_BENCH) holds no model bench output; $(WHOLE_RUN) MODEL_BENCH=DIR)) \
@@ -38,7 +38,7 @@ endef
 # extra runs, then the page and its plots
 # The supply, resistor skew and reset release of the sensor rows are pinned to
 # each corner's plain values, so a corner runs five points instead of thirty.
-datasheet: cosim
+datasheet: cosim layout
 	@rm -rf $(DATASHEET_WORK)
 	@mkdir -p $(DATASHEET_WORK)
 	@for point in typical:1.2 slow:1.08 fast:1.32; do \

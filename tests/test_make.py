@@ -107,7 +107,7 @@ class DryRunTest(unittest.TestCase):
         self.assertNotIn(COSIM, done.stdout)
 
     def test_bad_point_stops(self):
-        print("make: bench and mc refuse a point outside the specification before building anything")
+        print("make: bench and mc refuse a point outside the specification, and every target a bad JOBS, before building anything")
         cases = [
             (["bench", "CORNER=nokit"], "unknown corner nokit"),
             (["bench", "VDD=2"], "VDD=2 V is outside"),
@@ -117,6 +117,8 @@ class DryRunTest(unittest.TestCase):
             (["mc", "VDD=1.5"], "VDD=1.5 V is outside"),
             (["mc", "T=abc"], "T=abc is not a number"),
             (["mc", "NPN_MISMATCH=2"], "NPN_MISMATCH and RES_MISMATCH must each be 0 or 1"),
+            (["bench", "JOBS=abc"], "JOBS must be a number of cores, not 'abc'"),
+            (["model", "JOBS=0"], "JOBS must be a number of cores, not '0'"),
         ]
         for args, message in cases:
             done = make(self.tree, "-n", *args)
