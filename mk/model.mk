@@ -20,6 +20,13 @@ $(unwatch); \
 if [ $$status -gt 1 ]; then echo "make model: signoff sim could not run, see above" >&2; exit $$status; fi
 endef
 
+# check the whole run before the layout is drawn
+ifneq ($(filter model-spread,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(RUN)/spec/sensor),)
+$(error make model-spread: $(RUN) holds no sensor runs of a whole signoff run. Give RUN=DIR of one with its mismatch samples, or run make model, which makes its own)
+endif
+endif
+
 .PHONY: model model-spread
 
 # model bench at every corner, its records, then the mismatch spread
@@ -31,7 +38,7 @@ model: cosim layout
 	@rm -rf $(MODEL_DIR)
 	@for corner in typical slow fast; do \
 	  echo "== model bench, $$corner, five temperatures, into $(MODEL_DIR)/sim/$$corner"; \
-	  $(call model_sim,model --corner $$corner --samples 0,$(MODEL_DIR)/sim/$$corner,model,agreement_c,1,--echo model:); \
+	  $(call model_sim,model --corner $$corner --samples 0,$(MODEL_DIR)/sim/$$corner,model,agreement_c,1,--log command.log --echo model:); \
 	done
 	@echo "== model records"
 	@$(PYTHON) model/records.py --sim $(MODEL_DIR)/sim --out $(MODEL_DIR)/records.json
@@ -46,6 +53,5 @@ model: cosim layout
 # mismatch spread from the samples of a whole run, RUN=DIR
 # The comparator and gain benches run on the extracted amplifier, so the layout is drawn first.
 model-spread: layout
-	@test -d "$(RUN)/spec/sensor" || { echo "error: $(RUN)/spec/sensor does not exist; give RUN=DIR of a whole signoff run with its mismatch samples, or run make model" >&2; exit 1; }
 	@echo "== model/spread.py, samples of $(RUN)"
 	@$(PYTHON) model/spread.py --run "$(RUN)" --prefix $(MODEL_DIR)/spread --jobs $(JOBS) --out $(MODEL_DIR)/spread.json

@@ -9,11 +9,11 @@ import time
 from pathlib import Path
 
 
-def finished(folder, bench, figure):
+def finished(folder, bench, figure, log_name="run.log"):
     """Names of the runs whose log already holds the figure."""
     pattern = re.compile(rf"^{re.escape(figure)} = ", re.M)
     names = []
-    for log in sorted((Path(folder) / "spec" / bench).glob("*/run.log")):
+    for log in sorted((Path(folder) / "spec" / bench).glob(f"*/{log_name}")):
         try:
             if pattern.search(log.read_text(errors="replace")):
                 names.append(log.parent.name)
@@ -22,10 +22,10 @@ def finished(folder, bench, figure):
     return names
 
 
-def new_lines(folder, bench, prefix, seen):
+def new_lines(folder, bench, prefix, seen, log_name="run.log"):
     """Lines starting with prefix that appeared in the run logs since the last call."""
     lines = []
-    for log in sorted((Path(folder) / "spec" / bench).glob("*/run.log")):
+    for log in sorted((Path(folder) / "spec" / bench).glob(f"*/{log_name}")):
         try:
             text = log.read_text(errors="replace")
         except OSError:
@@ -46,6 +46,7 @@ def main(argv=None):
     parser.add_argument("figure", help="the figure that a run prints last")
     parser.add_argument("total", type=int, help="runs expected")
     parser.add_argument("--echo", help="also print the run logs' lines that start with this")
+    parser.add_argument("--log", default="run.log", help="name of a run's log (command.log for a command bench)")
     parser.add_argument("--every", type=float, default=10.0, help="seconds between looks")
     parser.add_argument("--looks", type=int, default=0, help="stop after this many looks, 0 for never")
     args = parser.parse_args(argv)
@@ -60,9 +61,9 @@ def main(argv=None):
         if os.getppid() != parent:
             return 0
         if args.echo is not None:
-            for line in new_lines(args.folder, args.bench, args.echo, seen):
+            for line in new_lines(args.folder, args.bench, args.echo, seen, args.log):
                 print(f"  {line}", flush=True)
-        done = len(finished(args.folder, args.bench, args.figure))
+        done = len(finished(args.folder, args.bench, args.figure, args.log))
         if done != count:
             count = done
             print(f"  {args.bench}: {done} of {args.total} runs done", flush=True)

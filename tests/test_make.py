@@ -38,6 +38,7 @@ class DryRunTest(unittest.TestCase):
         cls.temp = tempfile.TemporaryDirectory()
         cls.tree = pathlib.Path(cls.temp.name) / "molt"
         clean_copy(cls.tree)
+        (cls.tree / "old_run" / "spec" / "sensor").mkdir(parents=True)
 
     @classmethod
     def tearDownClass(cls):
@@ -85,7 +86,7 @@ class DryRunTest(unittest.TestCase):
         self.assert_in_order(text, [
             COSIM, *LAYOUT,
             "for corner in typical slow fast",
-            "scripts/progress.py build/model/sim/$corner model agreement_c 1 --echo model:",
+            "scripts/progress.py build/model/sim/$corner model agreement_c 1 --log command.log --echo model:",
             "signoff sim signoff/molt.toml model --corner $corner --samples 0 -j 2 --out build/model/sim/$corner",
             "model/records.py --sim build/model/sim",
             "scripts/progress.py build/model/samples-slow sensor offset_pass 21",
@@ -105,6 +106,13 @@ class DryRunTest(unittest.TestCase):
         self.assertIn("stops before any simulation", done.stderr)
         self.assertNotIn("signoff sim", done.stdout)
         self.assertNotIn(COSIM, done.stdout)
+
+    def test_model_spread_stops_without_whole_run(self):
+        print("make: model-spread stops before the layout when RUN holds no whole run")
+        done = make(self.tree, "-n", "model-spread", "RUN=build/signoff/molt")
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("build/signoff/molt holds no sensor runs of a whole signoff run", done.stderr)
+        self.assertNotIn("layout/molt_amp.tcl", done.stdout)
 
     def test_bad_point_stops(self):
         print("make: bench and mc refuse a point outside the specification, and every target a bad JOBS, before building anything")
@@ -145,6 +153,7 @@ class DryRunTest(unittest.TestCase):
             words = command.split()
             if words[0] == "datasheet":
                 continue
+            words = [word.replace("=DIR", f"={self.tree / 'old_run'}") for word in words]
             print(f"make: dry run of make {command}")
             self.dry_run(*words)
 

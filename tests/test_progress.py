@@ -39,6 +39,18 @@ class ProgressTest(unittest.TestCase):
             self.assertEqual(progress.new_lines(folder, "sensor", "model:", seen), ["model: 27.0 C: done"])
             self.assertEqual(progress.new_lines(folder, "sensor", "model:", seen), [])
 
+    def test_command_bench_log(self):
+        print("progress: a command bench is followed through its command.log")
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder) / "spec" / "model" / "typical"
+            run.mkdir(parents=True)
+            (run / "command.log").write_text("model: core_char_0c: done\nagreement_c = 0.025\n")
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                progress.main([folder, "model", "agreement_c", "1", "--log", "command.log", "--echo", "model:",
+                               "--every", "0", "--looks", "1"])
+        self.assertEqual(out.getvalue(), "  model: core_char_0c: done\n  model: 1 of 1 runs done\n")
+
     def test_main_prints_count(self):
         print("progress: one look prints the count of finished runs")
         with tempfile.TemporaryDirectory() as folder:
