@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import signal
 import sys
 import time
 from pathlib import Path
@@ -51,15 +52,10 @@ def main(argv=None):
     parser.add_argument("--looks", type=int, default=0, help="stop after this many looks, 0 for never")
     args = parser.parse_args(argv)
 
-    # Look until the make recipe stops this process. A shell starts a
-    # background job with SIGINT ignored, so the watcher also ends once its
-    # shell is gone, for example after Ctrl-C.
-    parent = os.getppid()
-    count, seen, looks = 0, {}, 0
-    while True:
-        time.sleep(args.every)
-        if os.getppid() != parent:
-            return 0
+    count, seen = 0, {}
+
+    def look():
+        nonlocal count
         if args.echo is not None:
             for line in new_lines(args.folder, args.bench, args.echo, seen, args.log):
                 print(f"  {line}", flush=True)
@@ -67,9 +63,24 @@ def main(argv=None):
         if done != count:
             count = done
             print(f"  {args.bench}: {done} of {args.total} runs done", flush=True)
-        looks += 1
-        if args.looks and looks >= args.looks:
-            return 0
+
+    # Look until the make recipe stops this process, then once more for the
+    # lines of the last seconds. A shell starts a background job with SIGINT
+    # ignored, so the watcher also ends once its shell is gone (Ctrl-C).
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(0))
+    parent = os.getppid()
+    looks = 0
+    try:
+        while not args.looks or looks < args.looks:
+            time.sleep(args.every)
+            if os.getppid() != parent:
+                return 0
+            look()
+            looks += 1
+    finally:
+        if os.getppid() == parent:
+            look()
+    return 0
 
 
 if __name__ == "__main__":

@@ -3,8 +3,10 @@
 import contextlib
 import io
 import pathlib
+import subprocess
 import sys
 import tempfile
+import time
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -61,6 +63,24 @@ class ProgressTest(unittest.TestCase):
                 status = progress.main([folder, "sensor", "offset_pass", "21", "--every", "0", "--looks", "1"])
         self.assertEqual(status, 0)
         self.assertEqual(out.getvalue(), "  sensor: 2 of 21 runs done\n")
+
+    def test_last_lines_printed_when_stopped(self):
+        print("progress: lines written just before the stop are still printed")
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder) / "spec" / "model" / "typical"
+            run.mkdir(parents=True)
+            log = run / "command.log"
+            log.write_text("model: corner typical\n")
+            watcher = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "progress.py"), folder, "model",
+                                        "agreement_c", "1", "--log", "command.log", "--echo", "model:",
+                                        "--every", "0.2"], stdout=subprocess.PIPE, text=True)
+            time.sleep(1.0)
+            log.write_text("model: corner typical\nmodel: largest difference +0.025 C at 105 C\nagreement_c = 0.025\n")
+            watcher.terminate()
+            out, _ = watcher.communicate(timeout=20)
+        self.assertEqual(watcher.returncode, 0)
+        self.assertEqual(out.splitlines(), ["  model: corner typical", "  model: largest difference +0.025 C at 105 C",
+                                            "  model: 1 of 1 runs done"])
 
     def test_missing_folder_counts_nothing(self):
         print("progress: a folder that signoff has not made yet prints nothing")
