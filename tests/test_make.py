@@ -139,7 +139,7 @@ class DryRunTest(unittest.TestCase):
         readme = (ROOT / "README.md").read_text()
         section = re.search(r"(?ms)^## Getting started\n(.*?)^## ", readme)
         self.assertIsNotNone(section, "README.md has no Getting started section")
-        commands = set(re.findall(r"`make ([a-z][^`]*)`", section[1]))
+        commands = set(re.findall(r"`make ([a-z][a-z-]*(?: [A-Z_]+=[^ `]+)*)`", section[1]))
 
         # add the lines of the command block
         for block in re.findall(r"(?ms)^```\n(.*?)^```", section[1]):
