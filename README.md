@@ -171,42 +171,74 @@ restarts the sequence.
 
 ## Getting started
 
-You set `PDK_ROOT` to the kit's root and `PYTHON_EXE` to KLayout's Python, as
-CI does. Every command below then builds what it needs from a fresh clone (the
-co-simulation library and the layout) and prints a line before each step. Run
-them in this order:
+You need `PDK_ROOT` set to the kit's root and `PYTHON_EXE` to KLayout's
+Python, as CI has them. From a fresh clone you type the commands in this
+order. Each one builds what it needs (the SAR's co-simulation library and the
+drawn amplifier) and prints a line before every step:
 
 ```
 make bench CORNER=ss VDD=1.08 T=0   # sensor, gain, loop and start-up benches at one point
 make mc CORNER=ss VDD=1.08 T=0      # the sensor bench on 20 mismatch samples
-make layout && make extract         # the drawn amplifier and its LVS, a few seconds
+make layout                         # the drawn amplifier
+make extract                        # its LVS and wiring capacitance
 make model                          # the model at three corners and its mismatch spread
-make test                           # unit tests, the rule check, then signoff run on every configuration, about 51 minutes
-make datasheet                      # needs the whole runs of make test and the records of make model
+make datasheet                      # the datasheet, from the whole runs of make test
 ```
 
-`make bench` and `make mc` take a point of the specification's ranges. An
-unknown corner, or a supply or temperature outside them, stops with an error
-before anything is built. `make bench` ends with the key figures of each bench
-(temperature error, trim code, residual offset, calibration time, supply
-current, DC gain, phase margin and start-up settling). A figure that a run did
-not print reads `missing`, and the command then fails.
+`make bench` and `make mc` take a point of the specification's ranges
+(CORNER is tt, ss or ff). An unknown corner, a supply or temperature outside
+the ranges, or a value that is not a number stops with an error before
+anything is built. `make bench` ends with the key figures of each bench. A
+figure that a run did not print reads `missing`, and the command then fails.
+A row that misses its limit at the point reads `missed` in signoff's row
+lines, and the last line names its bench. The command still succeeds,
+because only `signoff run` judges each row at its own points. `make mc` lists
+the code, residual offset and temperature error of each sample and fails when
+one of them is missing. At the point above it reports `mirror_mismatch_yield`
+as missed, because that row belongs to typical, 105 °C with npn mismatch off.
+While `make mc` and `make model` run, a line gives the count of finished runs
+whenever it grows, and `make model` also shows the model bench's own lines.
 
-The signoff sim calls of every target use `JOBS` cores, by default all of the
-machine's (`make model JOBS=2`). The model bench runs five decks at once at
-each corner whatever `JOBS` is. `make datasheet` checks its inputs first and
-names the command that makes each missing one, before it runs any simulation.
+`make datasheet` reads the whole runs of `signoff/molt.toml` and
+`signoff/molt_amp.toml` that `make test` leaves in `build/signoff` (about 50
+minutes on 7 cores). Without them it stops at once, before any simulation,
+and names each missing input with the command that makes it. `RUN`,
+`MODEL_BENCH` and `AMP_RUN` point it at other runs.
+
+The signoff sim calls of every target use `JOBS` cores, by default all of
+those the command may use (`make model JOBS=2`). The model bench runs five
+decks at once at each corner whatever `JOBS` is.
+
+These times were measured on a fresh clone of commit b20d6cf with an empty
+HOME, with the commands held to two cores (`taskset -c 6,7`, so JOBS was 2)
+while other simulations used the machine's other six cores:
+
+| Command | Time | Last line |
+|---|---|---|
+| `make bench CORNER=ss VDD=1.08 T=0` | 3 min 56 s | `make bench: every row of these benches is met at this point`, after the key figures (+0.477 °C, code 63, −0.0588 mV, 11.50 µs, 37.62 µA, 73.32 dB, 86.2°, 26.26 µs) |
+| `make mc CORNER=ss VDD=1.08 T=0` | 18 min 23 s | `sample 20 code 61 offset_mv -0.0547925 temp_error_c 3.6639`, after `residual_offset` met at 0.95 |
+| `make layout` | 1 s | `extblock: 48 resistor bodies covered in build/layout/molt_amp.gds` |
+| `make extract` | 3 s | `wiring capacitance: 2842.5 fF in 1023 capacitors`, after the LVS match |
+| `make model` | 68 min 15 s | `spread: wrote build/model/spread.json in 120 s`, after the records (model agreement 0.025, 0.078 and 0.007 °C at typical, slow and fast) and the spread (0.992 of 5000 draws within 0.3 mV) |
+| `make datasheet` | under 1 s | `make datasheet stops before any simulation, because the inputs above are missing`, after naming the two whole runs and `make test` |
+
+The time of `make bench` includes the co-simulation library and the layout.
+`make model` spent about 32 minutes on the model bench (10 to 11 minutes a
+corner), 35 minutes on its 42 sensor runs and 2 minutes on the block runs of
+the spread. The agreement figures compare the model with the transistors and
+the extracted amplifier.
 
 | Command | What it does |
 |---|---|
-| `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point into `build/bench` (CORNER is tt, ss or ff), then their key figures |
-| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples into `build/mc`, with each code, residual offset and temperature error; `NPN_MISMATCH=0` or `RES_MISMATCH=0` turns that device type's mismatch off |
+| `make bench CORNER=ss VDD=1.08 T=0` | sensor, gain, loop and start-up benches at that point into `build/bench`, then their key figures |
+| `make mc CORNER=ss VDD=1.08 T=0` | the sensor bench on 20 fixed-seed mismatch samples into `build/mc`, with each code, residual offset and temperature error. `NPN_MISMATCH=0` or `RES_MISMATCH=0` turns that device type's mismatch off |
 | `make slope` | refits the slope constant S from the typical runs into `benches/slope.inc` |
 | `make cosim` | builds the SAR's co-simulation library with Verilator (`ngspice vlnggen`) |
 | `make logic` | the SAR's self-checking bench and reset test in Icarus |
 | `make layout` | draws molt_amp with its trim DAC from `layout/molt_amp.tcl` in Magic into `build/layout/molt_amp.gds` |
 | `make extract` | runs `signoff extract` on the drawn amplifier and prints the LVS match and the wiring capacitance |
 | `make model` | the model bench at typical, slow and fast, 20 sensor mismatch samples at slow, 0 °C and at typical, 105 °C with npn mismatch off, then the mismatch spread of the residual offset and of the reading, into `build/model` |
+| `make test` | the unit tests, the SAR co-simulation check, the rule check on the drawn amplifier, then `signoff run` on every configuration |
 | `make model-spread RUN=DIR` | the mismatch spread from the samples of a whole run in place of those of `make model` |
 | `make datasheet` | the supply-rejection and schematic-amplifier runs, then `doc/datasheet.md` and its plots from the last whole runs in `build/signoff/molt` and `build/signoff/molt_amp` and from `build/model` |
 
