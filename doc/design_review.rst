@@ -4,9 +4,9 @@ Design review
 The plan of MOLT was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case,
 and the plan was fixed before any circuit was drawn. A second reading of the
-fixed plan added the cases S1 to S4, and a review of the netlists and of runs
-off the three corners added R1 to R3. No limit of the specification was eased
-for any of them.
+fixed plan added the cases S1 to S4, a review of the netlists and of runs off
+the three corners added R1 to R3, and a review of the signed-off run added R4
+to R7. No limit of the specification was eased for any of them.
 
 The last column names the bench or run that covers each finding and what it
 showed. Where that column says *open*, the covering run has not been made yet
@@ -248,3 +248,52 @@ layout and every other block is a schematic.
        ramp, slow, 0 and 105 °C. ``sensor`` bench, schematic: pgate moves by
        8.0 and 9.0 mV, and the residual is within 0.002 mV of that with the
        release at 30 µs.
+   * - R4
+     - The sensor bench's skew block set rppd to 260 Ω/sq and rsil to
+       7.0 Ω/sq in every run, because ngspice applies a ``.param`` inside a
+       false ``.if``. Every slow and fast sensor row, the trim drift row and
+       the crossings ran on typical resistors. At fast, 0 °C the signed-off
+       +1.19 °C was +0.68 °C on the corner's own sheet.
+     - costs every corner row
+     - The sheets are set by ``alterparam`` only when skew is not zero, and
+       every sensor-based run prints R1 (``r1_ohm``).
+     - Every row reran on the fixed bench in the last whole run. R1 reads
+       9408 Ω at fast and 11466 Ω at slow, 0 °C (``sensor`` bench). The
+       crossings reran once outside CI (design notes).
+   * - R5
+     - On the corner's sheets the search ends two codes low at fast, 105 °C
+       (+0.228 mV, +1.11 °C), so the decision window sits at least
+       +0.16 mV off centre there, and only the slow corner had a
+       residual-offset row.
+     - costs residual_offset margin
+     - Centre the window within ±0.02 mV at every corner, with nominal and
+       fast residual-offset rows.
+     - Open and listed. The ``comparator`` bench prints the window centre:
+       −0.095 to +0.215 mV on the extracted amplifier. Three attempts are
+       in the design notes. The best reached +0.021 to +0.035 mV drawn, but
+       it lost the loop bench's operating point at slow, 0 °C and was not
+       kept. ``residual_offset_fast``: 19 of 20 samples within 0.3 mV,
+       met. ``residual_offset_nominal`` misses at typical and fast, 105 °C.
+   * - R6
+     - A brown-out to 0.8 V for 5 µs after calibration read +24 °C at tt,
+       27 °C and −53 °C at ss, 0 °C with ready and done high.
+     - costs temperature_error in use
+     - A regulation monitor (va against vb, pgate near vss, supply
+       headroom) and a ``valid`` output that falls at once and rises after
+       a hold count.
+     - Rows ``valid_reading_error`` and ``step_keeps_valid`` (``dip`` bench,
+       every corner, 0 and 105 °C). Schematic runs: samples confirmed by
+       ``valid`` lie within 0.041 °C of the settled reading, and a supply
+       step never drops ``valid``. A slow sag below 1.08 V is open and
+       listed (``regulated_reading_error``).
+   * - R7
+     - On a fresh clone ``make bench`` and ``make mc`` stopped on the missing
+       amplifier GDS, ``make model`` ran 7 minutes without progress and
+       stopped on a missing whole run, and ``make datasheet`` then stopped
+       on a missing spread record.
+     - costs usability
+     - Every command of the README builds or runs what it reads, prints its
+       progress and stops early and clearly where it needs a whole run.
+     - ``make -n`` tests of each command from a clean tree in make test.
+       The README sequence ran once on a fresh clone, with each command's
+       time in the README.
