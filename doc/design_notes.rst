@@ -596,11 +596,14 @@ Crossings of process and passives
 ---------------------------------
 
 The three corners pair ss with wcs passives and npn13G2 and ff with bcs ones.
-The crossed pairs were run once, outside CI, at 0 and 105 °C, on the
-extracted amplifier before the curvature change of the skew note: ss with bcs
-passives and npn13G2 at 1.08 V (``ss_bcs``) and ff with wcs ones at 1.32 V
-(``ff_wcs``), with each block's own bench, through a scratch configuration
-that adds the two corners to ``signoff/molt.toml``.
+The crossed pairs were run once, outside CI, at 0 and 105 °C on the fixed
+sensor bench and the extracted amplifier: ss with bcs passives and npn13G2 at
+1.08 V (``ss_bcs``) and ff with wcs ones at 1.32 V (``ff_wcs``), with each
+block's own bench, through a scratch configuration that adds the two corners
+to ``signoff/molt.toml``. The rsil and rppd skew (skew = −1 and 1) ran at
+typical with the sensor bench (``signoff sim signoff/molt.toml sensor
+--corner typical --at temp=0,105 --at skew=-1,1``). The gain, loop and
+start-up benches take no skew, so the skew was not run on them.
 
 .. list-table::
    :header-rows: 1
@@ -608,26 +611,57 @@ that adds the two corners to ``signoff/molt.toml``.
    * - Bench and figure
      - ss_bcs, 0 / 105 °C
      - ff_wcs, 0 / 105 °C
+     - typical, skew −1, 0 / 105 °C
+     - typical, skew 1, 0 / 105 °C
+   * - ``sensor`` R1
+     - 9408 / 9580 Ω
+     - 11466 / 11680 Ω
+     - 11466 / 11680 Ω
+     - 9408 / 9580 Ω
    * - ``sensor`` temperature error
-     - +0.05 / −0.25 °C
-     - +1.81 / +1.85 °C
+     - +0.12 / −0.52 °C
+     - +1.62 / +1.47 °C
+     - +0.50 / +0.75 °C
+     - +0.76 / +0.48 °C
+   * - ``sensor`` temperature error at 1.08 and 1.32 V, worst
+     - −0.52 °C (105 °C, 1.08 V)
+     - +1.62 °C (0 °C, 1.32 V)
+     - +0.91 °C (105 °C, 1.32 V)
+     - +1.27 °C (105 °C, 1.32 V)
+   * - ``sensor`` residual offset
+     - −0.07 / −0.09 mV
+     - +0.20 / +0.22 mV
+     - +0.03 / +0.15 mV
+     - +0.03 / +0.03 mV
    * - ``sensor`` supply current
-     - 38.8 / 53.8 µA
-     - 41.7 / 57.9 µA
+     - 46.4 / 65.3 µA
+     - 41.3 / 58.3 µA
+     - 39.7 / 56.0 µA
+     - 48.3 / 67.9 µA
    * - ``gain`` DC gain
      - 73.3 / 71.1 dB
      - 75.1 / 72.9 dB
+     - not run
+     - not run
    * - ``loop`` lower margin
-     - 85.6° / 84.2°
-     - 84.1° / 84.5°
+     - 85.3° / 83.7°
+     - 83.4° / 83.9°
+     - not run
+     - not run
    * - ``startup`` settling
-     - 20.5 / 18.8 µs
-     - 14.8 / 12.9 µs
+     - 21.8 / 20.2 µs
+     - 15.7 / 14.2 µs
+     - not run
+     - not run
 
-Every block works at both crossings and every row holds. The supply current
-at ff_wcs, 105 °C comes within 2.1 µA of its 60 µA limit, and the step of
-pgate at close reaches 19 mV there. The rsil and rppd skew at typical is
-covered by the ``resistor_skew_error`` row in CI.
+Every block works at both crossings, and every temperature, gain, margin and
+start-up figure lies within its row's limit. The supply current exceeds 60 µA
+at 105 °C wherever the rppd sheet is low (65.3 µA at ss_bcs, 67.9 µA at
+skew 1), because the core current is ΔVbe over R1 and R1 is then 9.6 kΩ. The
+supply-current row of the specification binds typical, 27 °C only, where the
+reading is 47 µA. The residual offset exceeds ±0.1 mV at ff_wcs and at
+skew −1, 105 °C, where R1 is high and the step large, as in the note on the
+decision window.
 
 Run time
 --------
@@ -707,18 +741,16 @@ Model against the transistors
 -----------------------------
 
 The ``model`` bench of the last whole run puts the model within 0.025 °C of
-the transistors at typical, the largest difference at 105 °C. With
-``make model`` the same bench reads 0.100 °C at slow and 0.502 °C at fast.
-At slow the model lies 0.08 to 0.10 °C below the transistors at every
-temperature, because at the sensor's sample the input still lacks 11 to
-17 µV of its closed-loop operating point: the sink bias's low-pass settles
-more slowly there. At fast, 0 °C the comparator bench's threshold sits
-12 µV on the far side of the decision, so the model's search ends on code
-63 where the transistors' ends on 62, one step of 0.5 °C. The other fast
-temperatures carry the two settled states of the note above (0.14 to
-0.18 °C). Each of these is a difference between the transistors' transient
-and the model's operating points, not an error of a term, so the terms were
-left as they are.
+the transistors at typical, the largest difference at 105 °C. On the fixed
+sensor bench ``make model`` reads 0.025, 0.078 and 0.007 °C at typical, slow
+and fast (``make model`` on a fresh clone, before the regulation monitor was
+added, model against the extracted amplifier). At slow the model lies below
+the transistors at every temperature, because at the sensor's sample the
+input still lacks 11 to 17 µV of its closed-loop operating point, as the sink
+bias's low-pass settles more slowly there. Before the resistor corner was
+fixed the same command read 0.100 °C at slow and 0.502 °C at fast, where the
+model's operating points had the corner's sheets and the sensor bench had
+not.
 
 Regulation monitor and valid
 ----------------------------

@@ -111,10 +111,8 @@ temperature errors. `make model` runs the bench at all three corners and adds
 the mismatch spread of `model/spread.py`.
 
 In the whole run above the model agrees with the transistors within
-0.025 °C at typical. `make model` gives 0.100 °C at slow and 0.502 °C at
-fast, where the transistors' transient has not reached the operating point
-that the model predicts, and at 0 °C the two searches end one code apart
-(design notes). The noise at the ADC's capacitor, integrated from 10 Hz to
+0.025 °C at typical, and `make model` gives 0.078 °C at slow and 0.007 °C at
+fast (design notes, "Model against the transistors"). The noise at the ADC's capacitor, integrated from 10 Hz to
 100 MHz, is 341 µV rms at typical, 27 °C, or 0.22 °C rms. This is an
 estimate from `.noise`, because ngspice's devices are silent in a transient.
 Over 5000 draws of the comparator and DAC mismatch at slow, 0 °C the model
@@ -189,7 +187,8 @@ within 0.05 °C of the settled reading through a 5 µs brown-out from 1.08 to
 0.8 V at 0 and 105 °C, at every corner. A supply that sags slowly below
 1.08 V is seen only once it reaches 0.9 to 1.0 V, while the reading can move
 by more than 0.1 °C from 0.98 to 1.04 V down, so `valid` can stay high through
-errors of several degrees at 0 °C (design notes and `signoff/pending`). A
+errors of several degrees at 0 °C (design notes, "Slow supply sag"). This
+item is open. A
 supply step within the range (1.08 to 1.32 V in 100 ns) does not drop
 `valid`, although the reading then moves by up to 5.7 °C and needs up to
 4.8 µs to come back within 0.1 °C.
