@@ -26,9 +26,8 @@ def check_log(text, source):
             raise OutputError(f"{source}: {line.strip()}")
 
 
-def read_figures(text, names, source):
-    """The named figures of a log, each a finite number."""
-    check_log(text, source)
+def read_printed(text, names, source):
+    """{name: number or None} for the named figures; None where a figure was never printed."""
     found = {name: [] for name in names}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -40,7 +39,8 @@ def read_figures(text, names, source):
     figures = {}
     for name, values in found.items():
         if not values:
-            raise OutputError(f"{source}: no line '{name} = number'")
+            figures[name] = None
+            continue
         for value in values:
             if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
                 raise OutputError(f"{source}: cannot read '{name} = {value}'")
@@ -48,6 +48,16 @@ def read_figures(text, names, source):
         if max(numbers) - min(numbers) > 1e-5 * max(abs(number) for number in numbers):
             raise OutputError(f"{source}: {name} printed {len(values)} times with different values")
         figures[name] = numbers[0]
+    return figures
+
+
+def read_figures(text, names, source):
+    """The named figures of a log, each a finite number."""
+    check_log(text, source)
+    figures = read_printed(text, names, source)
+    for name, value in figures.items():
+        if value is None:
+            raise OutputError(f"{source}: no line '{name} = number'")
     return figures
 
 

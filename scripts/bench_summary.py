@@ -2,14 +2,13 @@
 """MOLT bench summary"""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.ngspice_io import FIGURE, NUMBER, TROUBLE  # noqa: E402
+from model.ngspice_io import TROUBLE, OutputError, read_printed  # noqa: E402
 
 # (figure, label, unit, format) of each bench
 KEY_FIGURES = {
@@ -35,26 +34,10 @@ def read_key_figures(text, names, source):
     for line in text.splitlines():
         if TROUBLE.search(line):
             return {name: None for name in names}, f"the run reports '{line.strip()}'"
-
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2])
-
-    figures = {}
-    for name, values in found.items():
-        if not values:
-            figures[name] = None
-            continue
-        for value in values:
-            if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-                raise GarbledLog(f"{source}: cannot read '{name} = {value}'")
-        numbers = [float(value) for value in values]
-        if max(numbers) - min(numbers) > 1e-5 * max(abs(number) for number in numbers):
-            raise GarbledLog(f"{source}: {name} printed {len(values)} times with different values")
-        figures[name] = numbers[0]
-    return figures, ""
+    try:
+        return read_printed(text, names, source), ""
+    except OutputError as error:
+        raise GarbledLog(str(error)) from None
 
 
 def bench_log(folder, bench):
