@@ -94,7 +94,7 @@ def set_params(lines, values, source):
         raise BenchError(str(error)) from None
 
 
-def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
+def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title, transient=False):
     """A sensor deck on signoff's header and netlist at temp_c, with the SAR's code or a forced one."""
     header = Path(header_path).read_text()
     lines = sensor_text.replace("$ROOT", str(ROOT)).splitlines()
@@ -115,7 +115,7 @@ def sensor_deck(sensor_text, header_path, netlist_path, temp_c, code, title):
     for name, vector in DRAWS.items():
         probe += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
     probe.append(".endc")
-    if code is not None:
+    if code is not None and not transient:
         body = forced_operating_point(body, temp_c, code)
     return "\n".join([title, f'.include "{header_path}"', f".temp {temp_c:g}",
                       f'.include "{netlist_path}"', *probe, *body, ".end", ""])
@@ -150,24 +150,41 @@ def forced_operating_point(body, temp_c, code):
     return CONTROL.sub(lambda match: control, text).splitlines()
 
 
-def run_sensor(name, temp_c, code, setup):
+def run_deck(name, temp_c, code, setup, mode, transient=False):
     """Run one sensor deck in the work folder and read its log."""
-    mode = "SAR search" if code is None else f"operating point at code {code}"
     title = f"MOLT trim drift: sensor at {temp_c:g} C, {mode}"
     deck = setup["work"] / f"{name}.sp"
     log = setup["work"] / f"{name}.log"
-    deck.write_text(sensor_deck(setup["sensor"], setup["header"], setup["netlist"], temp_c, code, title))
+    deck.write_text(sensor_deck(setup["sensor"], setup["header"], setup["netlist"], temp_c, code, title, transient))
     say(f"{name}: sensor at {temp_c:g} C, {mode} ({deck.name})")
 
     try:
         text = ngspice_io.run_ngspice(deck, log)
     except ngspice_io.OutputError as error:
         raise BenchError(str(error)) from None
-    figures = read_sensor_log(text, temp_c, str(log))
+    return read_sensor_log(text, temp_c, str(log))
+
+
+def run_sensor(name, temp_c, code, setup):
+    """A sensor run with the SAR's search, or at a forced code."""
     if code is None:
+        figures = run_deck(name, temp_c, None, setup, "SAR search")
         say(f"{name}: the SAR found code {figures['code']}, offset {figures['offset_mv']:.4f} mV")
-    else:
-        say(f"{name}: offset {figures['offset_mv']:.4f} mV with code {code}")
+        return figures
+
+    # Fall back to the forced-code transient when the operating point fails
+    # The npn13G2 self-heating model can return NaN in ngspice's gmin and
+    # source stepping. The sensor transient forces the same code through its
+    # pins, and its code figure is the idle SAR's, so the forced code is kept.
+    try:
+        figures = run_deck(name, temp_c, code, setup, f"operating point at code {code}")
+        figures["transient"] = 0
+    except BenchError as error:
+        say(f"{name}: the operating point failed ({error})")
+        figures = run_deck(f"{name}_transient", temp_c, code, setup, f"transient at code {code}", transient=True)
+        figures["code"] = code
+        figures["transient"] = 1
+    say(f"{name}: offset {figures['offset_mv']:.4f} mV with code {code}")
     return figures
 
 
@@ -215,6 +232,7 @@ def main():
     print(f"cold_to_hot_offset_mv = {cold_to_hot['offset_mv']:.6g}")
     print(f"hot_to_cold_offset_mv = {hot_to_cold['offset_mv']:.6g}")
     print(f"drift_offset_mv = {worst:.6g}")
+    print(f"forced_transients = {cold_to_hot['transient'] + hot_to_cold['transient']}")
     print(f"drift_pass = {passed}", flush=True)
     return 0
 

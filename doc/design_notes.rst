@@ -672,6 +672,29 @@ signoff/molt.toml sensor --corner slow --at temp=0 --at vdd=1.08 --samples
 0``). Earlier, with the filter settling during calibration, the same run took
 57 s with a 50 ns limit and 66 s with a 20 ns one.
 
+The sensor transient is set by its events, not by the step limit. At
+typical, 27 °C a 100 ns and a 250 ns limit cut its CPU time by only 8 %
+(127, 117 and 117 s for 20, 100 and 250 ns, the same code and offset within
+2 nV), because the clock's edges through the kit buffer take about 45 time
+points each, some 700 points in every 5 µs of the run whether the SAR is
+busy or not (copies of the ``sensor`` run's deck, ngspice alone). The limit
+was left at 20 ns. Starting the clock just before the release stopped the
+settle count that waits for ``ready``, so calibration ended at the sample
+and the reading was wrong, and the clock runs from the start.
+
+The two forced-code runs of each trim drift sample are operating points in
+place of sensor transients, which halves that bench's CPU time (424 s
+against 843 s for two samples at slow). Their offsets lie within 0.005 mV of
+the forced transients'. In the first whole run with them, the operating
+point of sample 9 at 105 °C failed when the npn13G2 self-heating model
+returned NaN in every stepping method. Fix: a forced-code point whose
+operating point fails is run again as the forced-code transient of the
+sensor deck, and the bench prints ``forced_transients``, the count of such
+points in the sample. The same whole run added the brown-out, step and sag
+rows (18 runs) and the 20 fast samples, and took 45.5 minutes for the rows
+and 5.8 minutes for the planted faults on 8 cores (``.ci/run`` on a clean
+clone, 52 minutes in all).
+
 Output still settling at the ADC's sample
 -----------------------------------------
 

@@ -86,6 +86,43 @@ class TrimDriftTest(unittest.TestCase):
         self.assertIn("\ntran ", searched)
         self.assertNotIn("\nop\n", searched)
 
+    def test_failed_operating_point_falls_back_to_transient(self):
+        print("trim_drift: a failed forced operating point reruns as a forced transient")
+        calls = []
+
+        def fake_run_deck(name, temp_c, code, setup, mode, transient=False):
+            calls.append((name, transient))
+            if not transient:
+                raise trim_drift.BenchError("cold_code_hot.sp: ngspice exited with 1 (no simulations run!)")
+            return {"code": 63, "offset_mv": -0.05, "die_temp_c": temp_c, "r1_ohm": 9400.0}
+
+        with mock.patch.object(trim_drift, "run_deck", fake_run_deck), contextlib.redirect_stdout(io.StringIO()):
+            figures = trim_drift.run_sensor("cold_code_hot", 105.0, 61, {})
+        self.assertEqual(calls, [("cold_code_hot", False), ("cold_code_hot_transient", True)])
+        self.assertEqual(figures["code"], 61)
+        self.assertEqual(figures["transient"], 1)
+
+    def test_failed_transient_still_fails(self):
+        print("trim_drift: a forced transient that fails after the operating point fails the sample")
+
+        def fake_run_deck(name, temp_c, code, setup, mode, transient=False):
+            raise trim_drift.BenchError(f"{name}.sp: ngspice exited with 1")
+
+        with mock.patch.object(trim_drift, "run_deck", fake_run_deck), contextlib.redirect_stdout(io.StringIO()), \
+                self.assertRaises(trim_drift.BenchError):
+            trim_drift.run_sensor("cold_code_hot", 105.0, 61, {})
+
+    def test_transient_deck_keeps_the_sensor_transient(self):
+        print("trim_drift: the fallback deck forces the code in the sensor's own transient")
+        sensor = trim_drift.SENSOR_DECK.read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            header = pathlib.Path(folder) / "header.spice"
+            header.write_text(".option seed=3\n.temp 0\n.param vdd=1.08\n")
+            deck = trim_drift.sensor_deck(sensor, header, "cells.spice", 105.0, 5, "MOLT trim drift test", transient=True)
+        self.assertIn(".param forced=1", deck.splitlines())
+        self.assertIn("\ntran ", deck)
+        self.assertNotIn("\nop\n", deck)
+
     def test_forced_deck_needs_one_control_block(self):
         print("trim_drift: a sensor body with no or two control blocks must fail")
         body = [".param forced=1", ".control", "tran 20n 1u", ".endc"]
