@@ -592,6 +592,14 @@ drawn attempt 3 misses the row as well and does not hold every other row.
 The attempt stays in the project's history, and the ``window_centre`` row
 stays open.
 
+The fast samples follow the window. With 20 fixed-seed samples at ff,
+1.32 V, 105 °C, 19 lay within 0.3 mV on the tree before the regulation
+monitor (sample 6 at +0.354 mV, ``signoff sim signoff/molt.toml sensor
+--corner fast --at temp=105 --samples 20``, extracted amplifier), and 18 in
+the first whole run with the monitor (samples 6 and 17 at +0.354 and
++0.332 mV, mean +0.206 mV), so the ``residual_offset_fast`` row is open as
+well.
+
 Crossings of process and passives
 ---------------------------------
 

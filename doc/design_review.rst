@@ -269,11 +269,11 @@ layout and every other block is a schematic.
      - Centre the window within ±0.02 mV at every corner, with nominal and
        fast residual-offset rows.
      - Open and listed. The ``comparator`` bench prints the window centre:
-       −0.095 to +0.215 mV on the extracted amplifier. Three attempts are
-       in the design notes. The best reached +0.021 to +0.035 mV drawn, but
-       it lost the loop bench's operating point at slow, 0 °C and was not
-       kept. ``residual_offset_fast``: 19 of 20 samples within 0.3 mV,
-       met. ``residual_offset_nominal`` misses at typical and fast, 105 °C.
+       −0.095 to +0.215 mV in the last whole run. Three attempts are in the
+       design notes. The best reached +0.021 to +0.035 mV drawn, but it lost
+       the loop bench's operating point at slow, 0 °C and was not kept. The
+       nominal residual offset reads +0.229 mV at fast, 105 °C, and 18 of
+       20 fast samples lie within 0.3 mV, so both new rows are open too.
    * - R6
      - A brown-out to 0.8 V for 5 µs after calibration read +24 °C at tt,
        27 °C and −53 °C at ss, 0 °C with ready and done high.
@@ -282,8 +282,8 @@ layout and every other block is a schematic.
        headroom) and a ``valid`` output that falls at once and rises after
        a hold count.
      - Rows ``valid_reading_error`` and ``step_keeps_valid`` (``dip`` bench,
-       every corner, 0 and 105 °C). Schematic runs: samples confirmed by
-       ``valid`` lie within 0.041 °C of the settled reading, and a supply
+       every corner, 0 and 105 °C). Last whole run: samples confirmed by
+       ``valid`` lie within 0.036 °C of the settled reading, and a supply
        step never drops ``valid``. A slow sag below 1.08 V is open and
        listed (``regulated_reading_error``).
    * - R7

@@ -3,6 +3,7 @@
 RUN ?= build/signoff/molt
 MODEL ?= build/model
 MODEL_BENCH ?= $(RUN)/spec/model/typical
+MODEL_ORIGIN ?=
 AMP_RUN ?= build/signoff/molt_amp
 UNMEASURED ?=
 JOBS ?= $(shell nproc)
@@ -57,4 +58,5 @@ datasheet: cosim layout
 	@echo "== scripts/datasheet.py"
 	@$(PYTHON) scripts/datasheet.py --run $(RUN) --model $(MODEL) --model-bench $(MODEL_BENCH) \
 	  --amp-run $(AMP_RUN) --work $(DATASHEET_WORK) --out doc \
+	  $(if $(MODEL_ORIGIN),--model-origin "$(MODEL_ORIGIN)") \
 	  $(foreach row,$(UNMEASURED),--allow-unmeasured $(row))

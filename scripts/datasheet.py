@@ -1067,6 +1067,8 @@ def build(args):
     if amp_changes:
         notes.append(f"The amplifier run `{rel(amp_run)}` read versions of "
                      f"{', '.join(f'`{name}`' for name in amp_changes)} that differ from this tree.")
+    if getattr(args, "model_origin", ""):
+        notes.append(f"The model records in `{rel(model_dir)}` come from {args.model_origin}.")
     if unmeasured:
         notes.append(f"The whole run did not measure {', '.join(f'`{name}`' for name in unmeasured)}, "
                      "so the table shows that row as not measured.")
@@ -1339,6 +1341,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from the last runs.")
     parser.add_argument("--run", default="build/signoff/molt", help="whole run of signoff/molt.toml")
     parser.add_argument("--model", default="build/model", help="folder with records.json and spread.json")
+    parser.add_argument("--model-origin", default="",
+                        help="where the model records come from, when not from make model on this tree")
     parser.add_argument("--model-bench", default="", help="folder with model.json (default RUN/spec/model/typical)")
     parser.add_argument("--amp-run", default="build/signoff/molt_amp", help="whole run of signoff/molt_amp.toml")
     parser.add_argument("--work", default="build/datasheet", help="runs of make datasheet")
