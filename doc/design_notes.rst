@@ -701,7 +701,9 @@ sensor deck, and the bench prints ``forced_transients``, the count of such
 points in the sample. The same whole run added the brown-out, step and sag
 rows (18 runs) and the 20 fast samples, and took 45.5 minutes for the rows
 and 5.8 minutes for the planted faults on 8 cores (``.ci/run`` on a clean
-clone, 52 minutes in all).
+clone, 52 minutes in all). The last whole run, with the fallback, took 47.6
+and 5.4 minutes (54 minutes in all), and one of its 40 forced-code points
+fell back to the transient.
 
 Output still settling at the ADC's sample
 -----------------------------------------

@@ -145,11 +145,11 @@ layout and every other block is a schematic.
      - One sensor run under 1 CPU-minute at slow, faults aimed at rows with
        few runs.
      - One sensor run at slow took 38 s of CPU time before the cascode. The
-       last whole sign-off run (``build/signoff/molt``, 7 cores, shared at
-       times with other runs) spent 2702 s in its rows and 279 s in its
-       faults. The trim drift row runs the sensor 80 times, the sensor now
-       samples at 57.5 µs instead of 45.5 µs (design notes), and the model
-       bench adds about 5 minutes, so a whole run takes about 50 minutes
+       last whole sign-off run (``build/signoff/molt``, 8 cores, ``.ci/run``
+       on a clean clone) spent 2855 s in its rows and 326 s in its faults.
+       The trim drift row takes its forced-code points as operating points,
+       which halved that bench, but the brown-out, step and sag rows and the
+       20 fast samples added about as much, so a whole run takes 53 minutes
        against the 30-minute aim. Open.
    * - F12
      - The comparator threshold error at ff and a truncating search add up

@@ -846,6 +846,12 @@ def waveform_folder(run, work, bench, where, name):
     return folder, base
 
 
+def span(least, greatest):
+    """Two figures as a range, or one where they read the same."""
+    low, high = number(float(least), 3), number(float(greatest), 3)
+    return low if low == high else f"{low} to {high}"
+
+
 # document
 
 def build(args):
@@ -1096,16 +1102,21 @@ def build(args):
     doc.append(
         "Release `rst_n` at any time after vdd is valid, even before the supply ramp ends. The SAR holds code 64 "
         "with the loop closed until `ready` has been high for 16 cycles of the 1 MHz clock, then searches for "
-        f"12 cycles. `done` rises {number(float(cal_row[2]['Least']), 3)} to "
-        f"{number(float(cal_row[2]['Greatest']), 3)} µs after the later of the release and the end of that wait "
+        f"12 cycles. `done` rises {span(cal_row[2]['Least'], cal_row[2]['Greatest'])} µs after the later of the "
+        "release and the end of that wait "
         f"(calibration_time row, {cal_row[4]}). Read `ptat_out` 14 µs or more after `done`. Until then the "
         "output stage's sink bias still settles through its low-pass after the loop closes, and the reading can "
         "lie up to 0.2 °C low. A drop of `ready` or a low "
         "pulse on `rst_n` restarts the sequence.\n")
+    doc.append(
+        "After `done` the SAR raises `valid` once the loop has settled, and drops it at once while the "
+        "regulation monitor reports the loop out of regulation, for example in a supply dip. The SAR keeps its "
+        "code through such an event. A sample counts only if `valid` is still high 2 µs after it was taken "
+        "(valid_reading_error row).\n")
 
     doc.append("## Ports\n")
     doc.append("The analog macro `molt` and the SAR `molt_sar` are placed side by side. The SAR's `trim`, `cal` "
-               "and `eq` outputs drive the macro's `sar_*` pins, and the macro's `comp` and `ready` drive the SAR.\n")
+               "and `eq` outputs drive the macro's `sar_*` pins, and the macro's `comp`, `ready` and `regulated` drive the SAR.\n")
     doc.append("\n".join(readme_table(ROOT / "README.md", "## Interface")) + "\n")
 
     doc.append("## Supply and operating range\n")

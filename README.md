@@ -17,6 +17,9 @@ kit inverter, and sets a 7-bit trim DAC that nulls the amplifier's offset. The
 DAC's unit current is a PTAT share plus a Vbe/R share, so its step stays
 within ±3 % over temperature and a code found cold still fits when the die is
 hot. A small hold amplifier keeps the core biased while the loop is open.
+After calibration a regulation monitor compares va with vb and watches the
+amplifier's output and the supply headroom, and the SAR's `valid` output tells
+the ADC when a reading can be used.
 
 ```
  vdd ──┬──────────┬──────────┬───────────┬────────────┬──────────────┐
@@ -36,56 +39,67 @@ hot. A small hold amplifier keeps the core biased while the loop is open.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
-(`build/signoff/molt`, on the circuits and benches of this commit). In it
+(`build/signoff/molt`, made by `.ci/run` on a clean clone of commit 12ecadf,
+whose circuits and benches this commit keeps). In it
 molt_amp with its trim DAC is extracted from its layout and every other block
-is a schematic, which the Source column calls *extracted amplifier*. The
-sensor bench samples ptat_out at 57.5 µs, about 16 µs after calibration ends.
+is a schematic, which the Source column calls *extracted amplifier*. Every
+sensor run sets the corner's own resistor sheets and prints R1 (9408 Ω at
+fast, 10478 Ω at typical and 11466 Ω at slow, 0 °C and 27 °C). The sensor
+bench samples ptat_out at 57.5 µs, about 16 µs after calibration ends.
 Temperature rows run at 0, 27, 55, 80 and 105 °C. The corners are typical (tt,
 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, passives and npn13G2 wcs) and fast (ff,
 1.32 V, 105 °C, passives and npn13G2 bcs). The rows from "rsil and rppd
-skewed" down are the project's own, from the reviews of the plan and of the
-netlists (the design review, cases S1 to S3 and R1 to R3, and finding F4).
+skewed" down are the project's own, from the reviews of the plan, of the
+netlists and of the signed-off run (the design review, cases S1 to S3 and R1
+to R7, and finding F4).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, typical | ±2.5 °C | +0.03 to +0.93 °C | typical | extracted amplifier | met |
-| Temperature error, every corner | ±2.5 °C | −0.07 to +1.19 °C | fast, 0 °C worst | extracted amplifier | met |
-| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.19 °C) | fast, 0 °C | extracted amplifier | missed (stretch) |
-| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.34 mV, mean −0.10 mV) | slow | extracted amplifier | met |
-| Calibration time | ≤ 20 µs | 11.5 to 13.5 µs | slow, 55 °C worst | extracted amplifier | met |
+| Temperature error, typical | ±2.5 °C | +0.02 to +0.92 °C | typical | extracted amplifier | met |
+| Temperature error, every corner | ±2.5 °C | −0.004 to +1.05 °C | fast, 105 °C worst | extracted amplifier | met |
+| Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.05 °C) | fast, 105 °C | extracted amplifier | missed (stretch) |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.35 mV, mean −0.11 mV) | slow | extracted amplifier | met |
+| Calibration time | ≤ 20 µs | 11.50 µs | every corner | extracted amplifier | met |
 | Amplifier DC gain | ≥ 60 dB | 71.0 dB | slow, 105 °C | extracted | met |
-| Loop phase margin | ≥ 55° | 83.9° | fast, 0 °C | extracted amplifier | met |
-| Start-up from a 10 µs ramp | ≤ 30 µs | 26.3 µs | slow, 0 °C | extracted amplifier | met |
-| Supply current | ≤ 60 µA | 47.1 µA | typical | extracted amplifier | met |
+| Loop phase margin | ≥ 55° | 82.7° | fast, 0 °C | extracted amplifier | met |
+| Start-up from a 10 µs ramp | ≤ 30 µs | 26.0 µs | slow, 0 °C | extracted amplifier | met |
+| Supply current | ≤ 60 µA | 48.1 µA | typical | extracted amplifier | met |
 | Model agreement | ≤ 0.3 °C | 0.025 °C | typical, 105 °C | model against extracted amplifier | met |
 | SAR logic bench failures | 0 | 0 | Icarus | logic | met |
 | SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
 | SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
-| SAR hold slack, 5 % derate | ≥ 0 ns | 0.127 ns | slow and fast Liberty | routed | met |
+| SAR hold slack, 5 % derate | ≥ 0 ns | 0.125 ns | slow and fast Liberty | routed | met |
 | SAR route violations | 0 | 0 | | routed | met |
-| Temperature error, rsil and rppd skewed | ±2.5 °C | 0.00 to +1.11 °C | fast, 105 °C worst | extracted amplifier | met |
+| Temperature error, rsil and rppd skewed | ±2.5 °C | −0.004 to +1.05 °C | fast, 105 °C, skew 1 worst | extracted amplifier | met |
 | Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | typical, 105 °C | extracted amplifier | met |
-| Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | +0.04 to +1.29 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
+| Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | −0.004 to +1.09 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
 | Trim span either side of code 64, 0 and 105 °C | ≥ ±6.4 mV | ±6.70 mV | slow, 0 °C | extracted amplifier | met |
-| Code found at 0 °C read at 105 °C and the reverse, ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20) | slow | extracted amplifier | met |
-| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.06 and −0.08 mV | slow, 0 and 105 °C | extracted amplifier | met |
-| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | +0.63 and +0.16 °C | slow, 0 and 105 °C | extracted amplifier | met |
+| Code found at 0 °C read at 105 °C and the reverse, ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst 0.41 mV) | slow | extracted amplifier | met |
+| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.058 and −0.079 mV | slow, 0 and 105 °C | extracted amplifier | met |
+| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | +0.48 and −0.004 °C | slow, 0 and 105 °C | extracted amplifier | met |
+| Residual offset with no mismatch, 0 and 105 °C | ±0.1 mV | −0.079 to +0.229 mV | fast, 105 °C worst | extracted amplifier | missed, open |
+| Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.90 (18 of 20, worst +0.354 mV, mean +0.206 mV) | fast, 105 °C | extracted amplifier | missed, open |
+| Centre of the search's decision window, 0 and 105 °C | ±0.02 mV | −0.095 to +0.215 mV | fast, 105 °C worst | extracted amplifier | missed, open |
+| Reading confirmed by `valid` through a brown-out to 0.8 V, 0 and 105 °C | ≤ 0.5 °C | 0.036 °C | slow, 0 °C worst | extracted amplifier | met |
+| Falls of `valid` in a supply step across the range | 0 | 0 | every corner | extracted amplifier | met |
+| Reading while `regulated` is high in a slow sag below 1.08 V | ≤ 0.5 °C | 21.8 °C | fast, 0 °C worst | extracted amplifier | missed, open |
 
-The run ends in SIGNOFF PASS, and its three planted faults are caught. The
-phase margin is the lower of the normal loop and the hold loop that runs
-during calibration (hold loop 102° to 114°). The slope constant
-S = 1.574353 mV/K was fitted through 0 K to the typical runs with the
-`make slope` commands and is used unchanged at every corner and in every
-sample. The supply current is bound at typical, 27 °C only, and because the
-core is biased PTAT it reaches 62 µA at fast, 105 °C. The kit's npn13G2
-mismatch model draws a 10 % area spread for every device, so the
-residual-offset samples read far off in temperature; as the architecture sets
-out, no row binds that term, and the model reports it. `signoff/pending` lists
-what is not met yet: the 80 dB gain target, the centring of the search (case
-R2), the mirror headroom of finding F9, and `valid` through a slow sag of the
-supply (case R6). The datasheet (`doc/datasheet.md`)
-has the plots, the noise estimate, the supply rejection, the mismatch report
-and the area.
+The run ends in SIGNOFF OPEN, because every row that misses stands in
+`signoff/pending`, and its three planted faults are caught. The phase margin
+is the lower of the normal loop and the hold loop that runs during
+calibration. The slope constant S = 1.574353 mV/K was fitted through 0 K to
+the typical runs with the `make slope` commands and is used unchanged at
+every corner and in every sample. The supply current is bound at typical,
+27 °C only, and because the core is biased PTAT it reaches 70.4 µA at fast,
+105 °C, where R1 is lowest. The kit's npn13G2 mismatch model draws a 10 % area
+spread for every device, so the residual-offset samples read far off in
+temperature; as the architecture sets out, no row binds that term, and the
+model reports it. `signoff/pending` lists what is not met yet: the 80 dB gain
+target, the centring of the search and the two residual-offset rows that
+follow from it (cases R2 and R5), the mirror headroom of finding F9, `valid`
+through a slow sag of the supply (case R6), and the run time. The datasheet
+(`doc/datasheet.md`) has the plots, the noise estimate, the supply rejection,
+the mismatch report and the area.
 
 ## Model
 
@@ -224,8 +238,8 @@ While `make mc` and `make model` run, a line gives the count of finished runs
 whenever it grows, and `make model` also shows the model bench's own lines.
 
 `make datasheet` reads the whole runs of `signoff/molt.toml` and
-`signoff/molt_amp.toml` that `make test` leaves in `build/signoff` (about 50
-minutes on 7 cores). Without them it stops at once, before any simulation,
+`signoff/molt_amp.toml` that `make test` leaves in `build/signoff` (about 54
+minutes on 8 cores). Without them it stops at once, before any simulation,
 and names each missing input with the command that makes it. `RUN`,
 `MODEL_BENCH` and `AMP_RUN` point it at other runs.
 
