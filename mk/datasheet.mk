@@ -7,7 +7,6 @@ MODEL_ORIGIN ?=
 export MODEL_ORIGIN
 AMP_RUN ?= build/signoff/molt_amp
 UNMEASURED ?=
-JOBS ?= $(shell nproc)
 DATASHEET_WORK := build/datasheet
 DATASHEET_TEMPS := 0,27,55,80,105
 

@@ -1,7 +1,6 @@
 # MOLT model records
 
 RUN ?= build/signoff/molt
-JOBS ?= $(shell nproc)
 MODEL_DIR := build/model
 
 # The whole run's mismatch rows, each at one point. The sensor rows are pinned

@@ -1073,7 +1073,7 @@ def build(args):
     if amp_changes:
         notes.append(f"The amplifier run `{rel(amp_run)}` read versions of "
                      f"{', '.join(f'`{name}`' for name in amp_changes)} that differ from this tree.")
-    if getattr(args, "model_origin", ""):
+    if args.model_origin:
         notes.append(f"The model records in `{rel(model_dir)}` come from {args.model_origin}.")
     if unmeasured:
         notes.append(f"The whole run did not measure {', '.join(f'`{name}`' for name in unmeasured)}, "
