@@ -10,6 +10,7 @@ module molt_sar_tb;
     localparam int ReportLimit = 40;
     localparam int DoneCycle   = 12;
     localparam int SyncCycles  = 2;
+    localparam int CalLimit    = 20000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -44,6 +45,8 @@ module molt_sar_tb;
     int eq_rises = 0;
     int output_events = 0;
     bit equalized = 1'b0;
+    time release_time;
+    time done_time;
 
     molt_sar dut (
         .clk   (clk),
@@ -98,6 +101,9 @@ module molt_sar_tb;
 
     // Count rising edges from the last release of rst_n
     always @(posedge clk) edge_number++;
+
+    // Time the rise of done
+    always @(posedge done) done_time = $time;
 
     // Count output events
     always @(trim or cal or eq or done) output_events++;
@@ -286,12 +292,27 @@ module molt_sar_tb;
         #1 ready = 1'b0;
         reset_until(1500, 500, {label, " reset"});
         rst_n = 1'b1;
+        release_time = $time;
         #1 check_reset_state({label, ", released"});
         hold_reset(low_cycles, {label, ", ready low"});
         @(posedge clk);
         #(phase) check_reset_state({label, ", ready low"});
         raise_ready(label);
         calibrate(offset, LastCycle + 1, 0, label);
+    endtask
+
+    // Release rst_n before ready and check done within CalLimit of the release
+    // ready rises (low_cycles + 1) us - 500 ns + phase after the release.
+    task automatic release_before_ready(input int offset, input int low_cycles, input int phase,
+                                        input string label);
+        late_ready(offset, low_cycles, phase, label);
+        checks++;
+        if (done_time <= release_time || done_time - release_time > CalLimit) begin
+            fail($sformatf("%s: done %0t after the release, limit %0d ns", label,
+                           done_time - release_time, CalLimit));
+        end else begin
+            $display("case %s: done %0t after the release", label, done_time - release_time);
+        end
     endtask
 
     // Raise ready under rst_n and release rst_n during the settle count
@@ -567,6 +588,12 @@ module molt_sar_tb;
         release_while_settling(-1234, wake_edges - 1, "rst_n released late in the count");
         release_while_settling(4321, wake_edges, "rst_n released at the last edge of the count");
         $display("case late ready: %0d failures", failures - failures_before);
+
+        // Release rst_n at the end of the supply ramp, before ready
+        failures_before = failures;
+        release_before_ready(-3170, 1, 590, "ready 2.09 us after the release");
+        release_before_ready(1234, 5, 900, "ready 6.4 us after the release");
+        $display("case release before ready: %0d failures", failures - failures_before);
 
         // Drop ready during a calibration and after done
         failures_before = failures;
