@@ -95,7 +95,7 @@ xcadc adc 0 cap_cmim w=36.5u l=36.5u ic=0
 
 .option method=gear reltol=1e-4
 .ic v(adc)=0
-.save v(ptat_out) v(adc) v(done) v(qcal) v(comp) v(xdut.pgate) v(xdut.inp) v(xdut.inn) v(vdda) i(vidd)
+.save v(ptat_out) v(adc) v(done) v(qcal) v(qeq) v(comp) v(xdut.pgate) v(xdut.inp) v(xdut.inn) v(vdda) i(vidd)
 .save v(qt0) v(qt1) v(qt2) v(qt3) v(qt4) v(qt5) v(qt6) v(tk) v(ks) v(trel)
 
 .control
@@ -198,10 +198,14 @@ meas tran idd_avg avg i(vidd) from=42.5e-6 to=42.9e-6
 let idd_ua = idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
-* pgate during calibration
-meas tran pgate_ref find v(xdut.pgate) at=$&t_cal_on
-meas tran pgate_max max v(xdut.pgate) from=$&t_cal_on to=$&t_cal_off
-meas tran pgate_min min v(xdut.pgate) from=$&t_cal_on to=$&t_cal_off
+* pgate during the search
+* Taken from the first equalize pulse to the close. With the reset released
+* at the end of the supply ramp the hold amplifier is still finishing the
+* core's start-up when cal rises, which the two settle cycles absorb.
+meas tran t_search when v(qeq)=0.6 rise=1
+meas tran pgate_ref find v(xdut.pgate) at=$&t_search
+meas tran pgate_max max v(xdut.pgate) from=$&t_search to=$&t_cal_off
+meas tran pgate_min min v(xdut.pgate) from=$&t_search to=$&t_cal_off
 let drift_up = pgate_max - pgate_ref
 let drift_down = pgate_ref - pgate_min
 let pgate_drift_mv = 1e3*(drift_up*(drift_up gt drift_down) + drift_down*(drift_up le drift_down))

@@ -13,17 +13,11 @@ module molt_sar (
     output logic       valid
 );
 
-    // Wait after ready before the search, in clk cycles
-    // ready rises 10 to 13 us into power-up at the slow corner, while the
-    // amplifier's sink filter needs about 15 us more. At 8 cycles the loop
-    // opened on a moving sink bias and pgate moved by over 20 mV. With 16 a
-    // reset released 20 us after the supply ramp still starts at once, or
-    // one cycle late at the slow corner and 55 C.
-    localparam int SettleCycles = 16;
-    localparam int SettleWidth  = $clog2(SettleCycles + 1);
-    localparam logic [SettleWidth-1:0] SettleFull = SettleWidth'(SettleCycles);
-
     // Sequence, in rising edges of clk after reset release or core_up rising
+    // cal rises as soon as ready has passed its synchroniser, so the hold
+    // amplifier finishes the core's start-up with the sink filter bypassed.
+    // That takes about 2 us, where the closed loop would wait tens of
+    // microseconds for the filter.
     localparam logic [3:0] CalStart    = 4'd1;
     localparam logic [3:0] SearchStart = 4'd3;
     localparam logic [3:0] SearchEnd   = 4'd10;
@@ -42,7 +36,6 @@ module molt_sar (
     localparam logic [HoldWidth-1:0] HoldFull = HoldWidth'(HoldCycles);
 
     logic [1:0]             ready_sync;
-    logic [SettleWidth-1:0] settle_count;
     logic                   core_up;
     logic [3:0]             cycle;
     logic [3:0]             next_cycle;
@@ -54,23 +47,19 @@ module molt_sar (
     logic [HoldWidth-1:0]   hold_count;
     logic                   valid_clear_n;
 
-    // Synchronise ready and count the settle time
-    // ready is only ever a reset here, so a drop clears the count at once
-    // and the release reaches the counter through both flops. rst_n leaves
-    // the count alone, so a later reset does not wait again.
+    // Synchronise ready
+    // A drop of ready clears both flops at once, and its release reaches
+    // the sequence through both. rst_n leaves them alone, so a later reset
+    // starts at once.
     always_ff @(posedge clk or negedge ready) begin
         if (!ready) begin
-            ready_sync   <= 2'b00;
-            settle_count <= '0;
+            ready_sync <= 2'b00;
         end else begin
             ready_sync <= {ready_sync[0], 1'b1};
-            if (ready_sync[1] && settle_count != SettleFull) begin
-                settle_count <= settle_count + 1'b1;
-            end
         end
     end
 
-    assign core_up = (settle_count == SettleFull);
+    assign core_up = ready_sync[1];
 
     // Count cycles, then hold so nothing toggles after done
     assign next_cycle = !core_up              ? 4'd0 :

@@ -1099,14 +1099,18 @@ def build(args):
 
     doc.append("## Power-up and calibration\n")
     cal_row = next(row for row in result_rows if row[0] == "calibration_time")
+    early_row = next(row for row in result_rows if row[0] == "calibration_time_early_release")
     doc.append(
         "Release `rst_n` at any time after vdd is valid, even before the supply ramp ends. The SAR holds code 64 "
-        "with the loop closed until `ready` has been high for 16 cycles of the 1 MHz clock, then searches for "
-        f"12 cycles. `done` rises {span(cal_row[2]['Least'], cal_row[2]['Greatest'])} µs after the later of the "
-        "release and the end of that wait "
-        f"(calibration_time row, {cal_row[4]}). Read `ptat_out` 14 µs or more after `done`. Until then the "
-        "output stage's sink bias still settles through its low-pass after the loop closes, and the reading can "
-        "lie up to 0.2 °C low. A drop of `ready` or a low "
+        "with the loop closed until `ready` has passed its two-flop synchroniser. It then raises `cal`, gives "
+        "the hold amplifier two cycles of the 1 MHz clock to settle the core, searches for seven cycles and "
+        "raises `done` two cycles after the loop closes. `done` rises "
+        f"{span(cal_row[2]['Least'], cal_row[2]['Greatest'])} µs after a release once `ready` is through "
+        f"(calibration_time row, {cal_row[4]}), and "
+        f"{span(early_row[2]['Least'], early_row[2]['Greatest'])} µs after a release at the end of the 10 µs "
+        f"supply ramp (calibration_time_early_release row, {early_row[4]}). Read `ptat_out` 14 µs or more after "
+        "`done`. Until then the output stage's sink bias still settles through its low-pass after the loop "
+        "closes, and the reading can lie up to 0.2 °C low. A drop of `ready` or a low "
         "pulse on `rst_n` restarts the sequence.\n")
     doc.append(
         "After `done` the SAR raises `valid` once the loop has settled, and drops it at once while the "

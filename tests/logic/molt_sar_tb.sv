@@ -210,8 +210,8 @@ module molt_sar_tb;
     endtask
 
     // Raise ready and wait until the core counts as up
-    // The sequence stays in reset through the synchroniser and the settle
-    // count, and its cycle 0 starts at the last of those edges.
+    // The sequence stays in reset through the synchroniser, and its cycle 0
+    // starts at the second edge.
     task automatic raise_ready(input string label);
         ready = 1'b1;
         hold_reset(wake_edges, {label, ", waiting for the core"});
@@ -315,8 +315,8 @@ module molt_sar_tb;
         end
     endtask
 
-    // Raise ready under rst_n and release rst_n during the settle count
-    // The sequence must still wait for the whole count.
+    // Raise ready under rst_n and release rst_n in the synchroniser
+    // The sequence must still wait for both flops.
     task automatic release_while_settling(input int offset, input int release_edge,
                                           input string label);
         $display("case %s: rst_n released at edge %0d of %0d after ready", label, release_edge,
@@ -502,7 +502,7 @@ module molt_sar_tb;
 
         $timeformat(-9, 0, " ns", 0);
 
-        wake_edges = SyncCycles + dut.SettleCycles;
+        wake_edges = SyncCycles;
         // valid rises at this edge after release with regulated high all along,
         // and hold_edges after regulated rises once done is high
         valid_edge = DoneCycle + dut.HoldCycles + 1;
@@ -585,8 +585,8 @@ module molt_sar_tb;
         late_ready(1234, 1, 999, "ready just before an edge");
         late_ready(-20, 7, 1, "ready just after an edge");
         release_while_settling(30, 1, "rst_n released at the first edge after ready");
-        release_while_settling(-1234, wake_edges - 1, "rst_n released late in the count");
-        release_while_settling(4321, wake_edges, "rst_n released at the last edge of the count");
+        release_while_settling(-1234, wake_edges - 1, "rst_n released an edge before ready is through");
+        release_while_settling(4321, wake_edges, "rst_n released as ready comes through");
         $display("case late ready: %0d failures", failures - failures_before);
 
         // Release rst_n at the end of the supply ramp, before ready
