@@ -258,7 +258,9 @@ def signoff_sim(bench, corner, temp_c, out, schematic=False):
     started = time.monotonic()
     with open(ROOT / f"{out}.log", "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+    # A row of the bench that misses its limit at this point exits 1 and still
+    # leaves its figures, which are checked where they are read.
+    if done.returncode not in (0, 1):
         raise SpreadError(f"{' '.join(command)} exited with {done.returncode}; see {out}.log")
     say(f"done {bench} at {corner}, {temp_c:g} C in {time.monotonic() - started:.0f} s ({out})")
     return run_log(out, bench)

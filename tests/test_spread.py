@@ -6,6 +6,7 @@ import sys
 import tempfile
 import threading
 import time
+import types
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -166,6 +167,23 @@ class LogTest(unittest.TestCase):
                 self.assertEqual(peak[0], jobs)
         finally:
             spread.signoff_sim = original
+
+    def test_block_run_exit_codes(self):
+        print("spread: a block run with a missed row is read, one that could not run fails")
+        original_run, original_log = spread.subprocess.run, spread.run_log
+        spread.run_log = lambda out, bench: f"{out}/{bench}"
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                out = str(pathlib.Path(folder) / "block")
+                for code in (0, 1):
+                    spread.subprocess.run = lambda *args, code=code, **kwargs: types.SimpleNamespace(returncode=code)
+                    self.assertEqual(spread.signoff_sim("gain", "slow", 0, out), f"{out}/gain")
+                for code in (2, 3, -9):
+                    spread.subprocess.run = lambda *args, code=code, **kwargs: types.SimpleNamespace(returncode=code)
+                    with self.assertRaisesRegex(spread.SpreadError, f"exited with {code}"):
+                        spread.signoff_sim("gain", "slow", 0, out)
+        finally:
+            spread.subprocess.run, spread.run_log = original_run, original_log
 
     def test_sample_source_needed(self):
         print("spread: neither a whole run nor both sample folders must fail")
