@@ -119,6 +119,8 @@ settle count. With a count of 8 cycles the loop still opened on a sink bias
 16 cycles and the reset released at the end of the ramp, pgate moves by 8.0
 and 9.0 mV at 0 and 105 °C, and the residual offset is within 0.002 mV of
 that with the release at 30 µs (``sensor`` bench, schematic).
+The settle count was later removed (see "Calibration waited for the closed
+loop").
 
 Loop bench phase wrap
 ---------------------
@@ -1116,3 +1118,60 @@ the two points of the spread (slow, 1.08 V, 0 °C, and typical, 1.2 V, 105 °C
 with npn mismatch off), and ``make datasheet`` checks its inputs before any
 simulation. ``scripts/progress.py`` reports each run of a signoff sim as it
 ends, and the model bench runs one corner at a time.
+
+Calibration waited for the closed loop
+--------------------------------------
+
+With ``rst_n`` released at the end of the 10 µs supply ramp
+(``trelease=10u``), ``done`` rose 26.5 to 31.5 µs after the release against
+the specification's 20 µs: 29.5 and 28.5 µs at typical, 30.5 and 31.5 µs at
+slow and 26.5 µs at fast, at 0 and 105 °C. The SAR kept cal low until
+``ready`` had passed its synchroniser and for 16 cycles more, and ``ready``
+rises about 2 µs after the end of the ramp at slow (12.09 µs at 105 °C), so
+``done`` followed ``ready`` and not the release. The ``calibration_time``
+row releases the reset at 30 µs, when that wait has run out, and so timed
+the 12-cycle sequence alone.
+
+In the closed loop the core reaches its level about 4 µs after ``ready``,
+but the output stage's sink filter settles for tens of microseconds more,
+which is what the wait was for. With cal high the filter is bypassed and the
+hold amplifier drives pgate. In copies of the sensor run's deck with the SAR
+library swapped, cal raised at the first edge after the synchroniser brought
+pgate within 1 mV of its level about 1.5 µs later at slow, 105 °C. At
+typical, 0 °C cal rises while the core current overshoots, and pgate is
+still 3.0 mV from its level at the first decision and 0.6 mV at the second.
+
+Fix: cal rises at the first edge after the synchroniser, and the two settle
+cycles of the sequence take the rest of the start-up. A release after
+``ready`` is through sees the same 12-cycle sequence as before. Two other
+sequences were run in the same copies. Two or three cycles with the loop
+closed before cal (slow, 0 and 105 °C) moved pgate by 12 to 19 mV during the
+search, because the hold amplifier then took over from a closed loop away
+from its own level. Three to six settle cycles with cal high (slow, and three
+and four also at typical and fast) kept pgate within 0.6 mV of its level at
+every decision, but each cycle adds 1 µs to every calibration, and with
+three a ``ready`` 6.4 µs after the release already misses 20 µs. Every
+variant ended on the same code, and variants with the same ``done`` time
+read residual offsets within 0.01 µV of each other.
+
+In the whole run of ``.ci/run`` on commit 4416e9e (extracted amplifier) the
+``calibration_time_early_release`` row reads 13.5 and 12.5 µs at typical,
+14.5 and 15.5 µs at slow and 11.5 µs at fast, at 0 and 105 °C, and at each
+of these points the search ends on the same code as with the release at
+30 µs. The rows with the release at 30 µs give the same figures as the
+whole run before the change, to the four digits that its datasheet printed.
+Twenty mismatch samples
+at typical, 0 °C (a ``signoff sim`` of the sensor bench with every mismatch
+on, schematic with the extracted amplifier) end on the same code with both
+releases in 20 of 20.
+
+The sensor bench now takes ``pgate_drift_mv`` from the first equalize pulse
+to the close, since cal also covers the end of the start-up. With the
+release at 30 µs it reads 2.5 to 5.8 mV over every nominal, supply and skew
+point. With the release at the end of the ramp it reads 3.5 to 7.7 mV at
+slow and fast but 13.9 and 10.6 mV at typical, 0 and 105 °C, against the
+10 mV of finding F2, because the first trial still sees the hold amplifier's
+take-over. This item stands in ``signoff/pending``. A stronger hold
+amplifier (its tail at two and three times the current) was tried at
+typical, 0 °C and moved the closed loop's reading by 0.14 °C and more, so it
+was not kept.

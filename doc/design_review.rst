@@ -5,8 +5,8 @@ The plan of MOLT was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case,
 and the plan was fixed before any circuit was drawn. A second reading of the
 fixed plan added the cases S1 to S4, a review of the netlists and of runs off
-the three corners added R1 to R3, and a review of the signed-off run added R4
-to R7. No limit of the specification was eased for any of them.
+the three corners added R1 to R3, a review of the signed-off run added R4
+to R7, and a reset released at the end of the supply ramp added R8. No limit of the specification was eased for any of them.
 
 The last column names the bench or run that covers each finding and what it
 showed. Where that column says *open*, the covering run has not been made yet
@@ -46,10 +46,10 @@ layout and every other block is a schematic.
      - blocks temperature rows at 105 °C
      - The loop is opened by disabling the output stage with rail-driven
        switches, and the hold amplifier drives pgate at all times.
-     - ``sensor`` bench prints ``pgate_drift_mv`` over the whole time cal is
-       high. Last whole run: 3.6 to 8.0 mV over every nominal run, supply
-       and skew point, the highest with rsil and rppd skewed (``skew=-1``)
-       at slow, 105 °C, against 10 mV.
+     - ``sensor`` bench prints ``pgate_drift_mv`` from the first trial to
+       the close. Last whole run: 2.5 to 5.8 mV over every nominal run,
+       supply and skew point against 10 mV. With rst_n released at the end
+       of the ramp, 13.9 mV at typical, 0 °C (open and listed, R8).
    * - F3
      - With Cc removed, node y rests at a rail after a rejected trial and the
        next small trial is read wrong in 3 % to 5 % of samples.
@@ -242,12 +242,11 @@ layout and every other block is a schematic.
        search.
      - costs residual_offset
      - The SAR takes ``ready`` from the start-up block's sense node through
-       a kit buffer, synchronises it and waits 16 clock cycles.
+       a kit buffer and synchronises it before cal rises (R8).
      - Rows ``residual_offset_early_release`` and
        ``temperature_error_early_release``: rst_n released at the end of the
-       ramp, slow, 0 and 105 °C. ``sensor`` bench, schematic: pgate moves by
-       8.0 and 9.0 mV, and the residual is within 0.002 mV of that with the
-       release at 30 µs.
+       ramp, slow, 0 and 105 °C. Last whole run: the same code as with the
+       release at 30 µs at every corner, 0 and 105 °C.
    * - R4
      - The sensor bench's skew block set rppd to 260 Ω/sq and rsil to
        7.0 Ω/sq in every run, because ngspice applies a ``.param`` inside a
@@ -297,3 +296,10 @@ layout and every other block is a schematic.
      - ``make -n`` tests of each command from a clean tree in make test.
        The README sequence ran once on a fresh clone, with each command's
        time in the README.
+   * - R8
+     - rst_n released at the ramp's end: done 26.5 to 31.5 µs later, as
+       cal waited 16 cycles after ``ready``.
+     - blocks calibration_time
+     - cal rises once ``ready`` is synchronised.
+     - Row ``calibration_time_early_release`` and two logic cases. Last
+       whole run: 11.5 to 15.5 µs.

@@ -39,8 +39,8 @@ the ADC when a reading can be used.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
-(`build/signoff/molt`, made by `.ci/run` on a clean clone of commit 12ecadf,
-whose circuits and benches this commit keeps). In it
+(`build/signoff/molt`, made by `.ci/run` on a clean clone of commit 4416e9e,
+whose circuits, logic and benches this commit keeps). In it
 molt_amp with its trim DAC is extracted from its layout and every other block
 is a schematic, which the Source column calls *extracted amplifier*. Every
 sensor run sets the corner's own resistor sheets and prints R1 (9408 Ω at
@@ -51,15 +51,16 @@ Temperature rows run at 0, 27, 55, 80 and 105 °C. The corners are typical (tt,
 1.32 V, 105 °C, passives and npn13G2 bcs). The rows from "rsil and rppd
 skewed" down are the project's own, from the reviews of the plan, of the
 netlists and of the signed-off run (the design review, cases S1 to S3 and R1
-to R7, and finding F4).
+to R8, and finding F4).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
 | Temperature error, typical | ±2.5 °C | +0.02 to +0.92 °C | typical | extracted amplifier | met |
-| Temperature error, every corner | ±2.5 °C | −0.004 to +1.05 °C | fast, 105 °C worst | extracted amplifier | met |
+| Temperature error, every corner | ±2.5 °C | −0.21 to +1.05 °C | fast, 105 °C worst | extracted amplifier | met |
 | Temperature error, stretch | ±1.0 °C | 1 of 15 points outside (+1.05 °C) | fast, 105 °C | extracted amplifier | missed (stretch) |
 | Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst −0.35 mV, mean −0.11 mV) | slow | extracted amplifier | met |
 | Calibration time | ≤ 20 µs | 11.50 µs | every corner | extracted amplifier | met |
+| Calibration time, rst_n released at the end of the ramp, 0 and 105 °C | ≤ 20 µs | 11.50 to 15.50 µs | slow, 105 °C worst | extracted amplifier | met |
 | Amplifier DC gain | ≥ 60 dB | 71.0 dB | slow, 105 °C | extracted | met |
 | Loop phase margin | ≥ 55° | 82.7° | fast, 0 °C | extracted amplifier | met |
 | Start-up from a 10 µs ramp | ≤ 30 µs | 26.0 µs | slow, 0 °C | extracted amplifier | met |
@@ -68,15 +69,15 @@ to R7, and finding F4).
 | SAR logic bench failures | 0 | 0 | Icarus | logic | met |
 | SAR outputs unknown after reset | 0 | 0 | Icarus | logic | met |
 | SAR setup slack, 5 % derate | ≥ 0 ns | 298.9 ns | slow and fast Liberty | routed | met |
-| SAR hold slack, 5 % derate | ≥ 0 ns | 0.125 ns | slow and fast Liberty | routed | met |
+| SAR hold slack, 5 % derate | ≥ 0 ns | 0.123 ns | slow and fast Liberty | routed | met |
 | SAR route violations | 0 | 0 | | routed | met |
 | Temperature error, rsil and rppd skewed | ±2.5 °C | −0.004 to +1.05 °C | fast, 105 °C, skew 1 worst | extracted amplifier | met |
 | Within ±2.5 °C with MOS mismatch, npn mismatch off, 20 samples | ≥ 0.95 | 1.00 (20 of 20) | typical, 105 °C | extracted amplifier | met |
 | Temperature error at 1.08 and 1.32 V, 0 and 105 °C | ±2.5 °C | −0.004 to +1.09 °C | slow, 105 °C, 1.32 V worst | extracted amplifier | met |
 | Trim span either side of code 64, 0 and 105 °C | ≥ ±6.4 mV | ±6.70 mV | slow, 0 °C | extracted amplifier | met |
 | Code found at 0 °C read at 105 °C and the reverse, ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.95 (19 of 20, worst 0.41 mV) | slow | extracted amplifier | met |
-| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.058 and −0.079 mV | slow, 0 and 105 °C | extracted amplifier | met |
-| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | +0.48 and −0.004 °C | slow, 0 and 105 °C | extracted amplifier | met |
+| Residual offset, rst_n released at the end of the ramp | ±0.3 mV | −0.051 and −0.068 mV | slow, 0 and 105 °C | extracted amplifier | met |
+| Temperature error, rst_n released at the end of the ramp | ±2.5 °C | +0.52 and +0.049 °C | slow, 0 and 105 °C | extracted amplifier | met |
 | Residual offset with no mismatch, 0 and 105 °C | ±0.1 mV | −0.079 to +0.229 mV | fast, 105 °C worst | extracted amplifier | missed, open |
 | Residual offset ≤ 0.3 mV, 20 samples | ≥ 0.95 | 0.90 (18 of 20, worst +0.354 mV, mean +0.206 mV) | fast, 105 °C | extracted amplifier | missed, open |
 | Centre of the search's decision window, 0 and 105 °C | ±0.02 mV | −0.095 to +0.215 mV | fast, 105 °C worst | extracted amplifier | missed, open |
@@ -97,7 +98,8 @@ temperature; as the architecture sets out, no row binds that term, and the
 model reports it. `signoff/pending` lists what is not met yet: the 80 dB gain
 target, the centring of the search and the two residual-offset rows that
 follow from it (cases R2 and R5), the mirror headroom of finding F9, `valid`
-through a slow sag of the supply (case R6), and the run time. The datasheet
+through a slow sag of the supply (case R6), pgate's movement during a search
+that starts right after the supply ramp (finding F2), and the run time. The datasheet
 (`doc/datasheet.md`) has the plots, the noise estimate, the supply rejection,
 the mismatch report and the area.
 
@@ -176,14 +178,16 @@ outputs drive the macro's `sar_*` pins, and the macro's `comp`, `ready` and
 | valid | molt_sar | out | High while ptat_out can be read. A sample counts only if `valid` is still high 2 µs after it was taken |
 
 You can release `rst_n` at any time after vdd is valid, even before the
-supply ramp ends. Until `ready` has been high for 16 clock cycles the SAR holds
-code 64 with the loop closed and `cal` low, so the core starts and settles as
-in normal operation. The search then takes 12 cycles, and `done` rises 11.5 to
-13.5 µs after the later of the release and the end of that wait. Read
+supply ramp ends. Until `ready` has passed the SAR's two-flop synchroniser
+the SAR holds code 64 with the loop closed and `cal` low. It then raises
+`cal`, the hold amplifier finishes the core's start-up in the two settle
+cycles, the search takes seven cycles, and `done` rises two cycles after the
+loop closes. `done` rises 11.5 µs after a release once `ready` is through, and
+11.5 to 15.5 µs after a release at the end of the 10 µs supply ramp. Read
 `ptat_out` 14 µs or more after `done`. Until then the output stage's sink bias
 still settles through its low-pass, and the reading can lie up to 0.2 °C low
-(design notes). A drop of `ready` or a low pulse on `rst_n`
-restarts the sequence.
+(design notes). A drop of `ready` or a low pulse on `rst_n` restarts the
+sequence.
 
 `valid` rises 17 µs after `done` and tells the ADC when a reading can be
 used. It falls at once, without waiting for a clock edge, when `regulated`,
