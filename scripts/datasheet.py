@@ -1114,7 +1114,9 @@ def build(args):
         "pulse on `rst_n` restarts the sequence.\n")
     doc.append(
         "After `done` the SAR raises `valid` once the loop has settled, and drops it at once while the "
-        "regulation monitor reports the loop out of regulation, for example in a supply dip. The SAR keeps its "
+        "regulation monitor reports the loop out of regulation, for example in a supply dip. It stays high "
+        "through a supply step within the range, while the reading moves by up to 5.7 °C for up to 4.8 µs. "
+        "The SAR keeps its "
         "code through such an event. A sample counts only if `valid` is still high 2 µs after it was taken "
         "(valid_reading_error row).\n")
 

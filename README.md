@@ -175,7 +175,7 @@ outputs drive the macro's `sar_*` pins, and the macro's `comp`, `ready` and
 | rst_n | molt_sar | in | Asynchronous reset, low during power-up |
 | done | molt_sar | out | High two cycles after the loop closes |
 | regulated | molt_sar | in | From the macro's `regulated` |
-| valid | molt_sar | out | High while ptat_out can be read. A sample counts only if `valid` is still high 2 µs after it was taken |
+| valid | molt_sar | out | High while ptat_out can be read. It stays high through a supply step within the range, while the reading moves by up to 5.7 °C for up to 4.8 µs. A sample counts only if `valid` is still high 2 µs after it was taken |
 
 You can release `rst_n` at any time after vdd is valid, even before the
 supply ramp ends. Until `ready` has passed the SAR's two-flop synchroniser
