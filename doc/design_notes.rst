@@ -1160,6 +1160,11 @@ In the whole run of ``.ci/run`` on commit 4416e9e (extracted amplifier) the
 of these points the search ends on the same code as with the release at
 30 µs. The rows with the release at 30 µs give the same figures as the
 whole run before the change, to the four digits that its datasheet printed.
+In three of the 20 mismatch samples at slow (3, 4 and 6) the old wait still
+ran past that release, and ``done`` came 1 to 2 µs later. With the old SAR
+library on the same decks these samples end on the same codes, and their
+offsets differ by up to 5 µV because the sample then falls closer to
+``done``.
 Twenty mismatch samples
 at typical, 0 °C (a ``signoff sim`` of the sensor bench with every mismatch
 on, schematic with the extracted amplifier) end on the same code with both
