@@ -199,9 +199,9 @@ let idd_ua = idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
 * pgate during the search
-* Taken from the first equalize pulse to the close. With the reset released
-* at the end of the supply ramp the hold amplifier is still finishing the
-* core's start-up when cal rises, which the two settle cycles absorb.
+* Taken from the first equalize pulse to the close, because with the reset
+* released at the end of the supply ramp cal rises while the hold amplifier
+* is still finishing the core's start-up.
 meas tran t_search when v(qeq)=0.6 rise=1
 meas tran pgate_ref find v(xdut.pgate) at=$&t_search
 meas tran pgate_max max v(xdut.pgate) from=$&t_search to=$&t_cal_off

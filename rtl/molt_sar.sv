@@ -16,7 +16,7 @@ module molt_sar (
     // Sequence, in rising edges of clk after reset release or core_up rising
     // cal rises as soon as ready has passed its synchroniser, so the hold
     // amplifier finishes the core's start-up with the sink filter bypassed.
-    // That takes about 2 us, where the closed loop would wait tens of
+    // That takes 1.5 to 3 us, where the closed loop would wait tens of
     // microseconds for the filter.
     localparam logic [3:0] CalStart    = 4'd1;
     localparam logic [3:0] SearchStart = 4'd3;
