@@ -705,7 +705,9 @@ rows (18 runs) and the 20 fast samples, and took 45.5 minutes for the rows
 and 5.8 minutes for the planted faults on 8 cores (``.ci/run`` on a clean
 clone, 52 minutes in all). The last whole run, with the fallback, took 47.6
 and 5.4 minutes (54 minutes in all), and one of its 40 forced-code points
-fell back to the transient.
+fell back to the transient. The ``calibration_time_early_release`` row added
+four sensor runs, and the whole run of ``.ci/run`` on a clean clone of
+d012a89 took 51.5 and 6.6 minutes (62 minutes in all).
 
 Output still settling at the ADC's sample
 -----------------------------------------

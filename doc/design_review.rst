@@ -146,11 +146,12 @@ layout and every other block is a schematic.
        few runs.
      - One sensor run at slow took 38 s of CPU time before the cascode. The
        last whole sign-off run (``build/signoff/molt``, 8 cores, ``.ci/run``
-       on a clean clone) spent 2855 s in its rows and 326 s in its faults.
+       on a clean clone) spent 3088 s in its rows and 393 s in its faults.
        The trim drift row takes its forced-code points as operating points,
-       which halved that bench, but the brown-out, step and sag rows and the
-       20 fast samples added about as much, so a whole run takes 53 minutes
-       against the 30-minute aim. Open.
+       which halved that bench, but the brown-out, step and sag rows, the
+       20 fast samples and the early-release calibration-time row added
+       about as much, so a whole run takes 58 minutes against the 30-minute
+       aim. Open.
    * - F12
      - The comparator threshold error at ff and a truncating search add up
        to 1.3 °C.

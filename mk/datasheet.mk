@@ -13,7 +13,7 @@ DATASHEET_TEMPS := 0,27,55,80,105
 # check every input before the first simulation
 datasheet_lacks = $(if $(filter-out $(wildcard $(1)),$(1)),$(info make datasheet: $(2))missing)
 ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
-WHOLE_RUN := make test makes it (signoff run of every configuration, about 54 minutes on 8 cores), or give
+WHOLE_RUN := make test makes it (signoff run of every configuration, about 58 minutes on 8 cores), or give
 DATASHEET_MISSING := $(strip \
   $(call datasheet_lacks,$(RUN)/spec/values.csv $(RUN)/report.json,$(RUN) holds no whole run of signoff/molt.toml; $(WHOLE_RUN) RUN=DIR) \
   $(if $(wildcard $(RUN)/spec/values.csv),$(call datasheet_lacks,$(MODEL_BENCH)/model.json,$(MODEL_BENCH) holds no model bench output; $(WHOLE_RUN) MODEL_BENCH=DIR)) \

@@ -39,7 +39,7 @@ the ADC when a reading can be used.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/molt.toml`
-(`build/signoff/molt`, made by `.ci/run` on a clean clone of commit 4416e9e,
+(`build/signoff/molt`, made by `.ci/run` on a clean clone of commit d012a89,
 whose circuits, logic and benches this commit keeps). In it
 molt_amp with its trim DAC is extracted from its layout and every other block
 is a schematic, which the Source column calls *extracted amplifier*. Every
@@ -242,7 +242,7 @@ While `make mc` and `make model` run, a line gives the count of finished runs
 whenever it grows, and `make model` also shows the model bench's own lines.
 
 `make datasheet` reads the whole runs of `signoff/molt.toml` and
-`signoff/molt_amp.toml` that `make test` leaves in `build/signoff` (about 54
+`signoff/molt_amp.toml` that `make test` leaves in `build/signoff` (about 58
 minutes on 8 cores). Without them it stops at once, before any simulation,
 and names each missing input with the command that makes it. `RUN`,
 `MODEL_BENCH` and `AMP_RUN` point it at other runs.
